@@ -1,0 +1,66 @@
+Decabo stage staircase
+
+.include $ROOT/spice/core.spice
+.include $ROOT/spice/stage.spice
+.include $ROOT/benches/board.spice
+
+* supply and reference
+vsup vsupi 0 {vdd}
+vcmi vcmi 0 0.9
+
+* clocks, 100 ns period, starting inside P1
+vp1 p1i 0 pulse({vdd} 0 50n 0.2n 0.2n 49.8n 100n)
+vp1e p1ei 0 pulse({vdd} 0 49n 0.2n 0.2n 50.8n 100n)
+vp2 p2i 0 pulse(0 {vdd} 52n 0.2n 0.2n 45.8n 100n)
+
+* staircase of 8 levels over full scale, each held 2 samples after 2 warm-up samples
+* Levels change at 60 ns into a period, while the sampling gates are off.
+vinp vinpi 0 pwl(
++ 0n 0.700000 360n 0.700000 360.2n 0.757143 560n 0.757143
++ 560.2n 0.814286 760n 0.814286 760.2n 0.871429 960n 0.871429
++ 960.2n 0.928571 1160n 0.928571 1160.2n 0.985714 1360n 0.985714
++ 1360.2n 1.042857 1560n 1.042857 1560.2n 1.100000)
+vinn vinni 0 pwl(
++ 0n 1.100000 360n 1.100000 360.2n 1.042857 560n 1.042857
++ 560.2n 0.985714 760n 0.985714 760.2n 0.928571 960n 0.928571
++ 960.2n 0.871429 1160n 0.871429 1160.2n 0.814286 1360n 0.814286
++ 1360.2n 0.757143 1560n 0.757143 1560.2n 0.700000)
+
+* common-mode control starts near its settled level
+.ic v(xdut.cmc)=0.77
+
+.options reltol=1e-5
+.save v(voutp) v(voutn) v(vinpi) v(vinni) v(p1e) v(p2) i(vsup) v(vsupi)
++ v(xdut.topp) v(xdut.topn) v(xdut.cmc)
++ v(xdut.gn1) v(xdut.gn2) v(xdut.gp1) v(xdut.gp2)
+
+.control
+set num_threads=1
+tran 0.05n 1800n 0 0.1n
+
+* waveform for the error fit
+let vd = v(voutp) - v(voutn)
+let vin = v(vinpi) - v(vinni)
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata stage.txt vd vin p1e p2
+
+* average supply power over the last 10 periods
+meas tran isup avg i(vsup) from=800n to=1800n
+meas tran vsupply avg v(vsupi) from=800n to=1800n
+let power_mw = -isup * vsupply * 1e3
+echo "power_mw = $&power_mw"
+
+* operating point at the end of the last P2
+let ocm = (v(voutp) + v(voutn))/2
+let tcm = (v(xdut.topp) + v(xdut.topn))/2
+meas tran ocm_v find ocm at=1797.5n
+meas tran top_cm_v find tcm at=1797.5n
+meas tran cmc_v find v(xdut.cmc) at=1797.5n
+meas tran gn1_v find v(xdut.gn1) at=1797.5n
+meas tran gn2_v find v(xdut.gn2) at=1797.5n
+meas tran gp1_v find v(xdut.gp1) at=1797.5n
+meas tran gp2_v find v(xdut.gp2) at=1797.5n
+.endc
+.end

@@ -1,0 +1,41 @@
+Decabo stage start-up
+
+.include $ROOT/spice/core.spice
+.include $ROOT/spice/stage.spice
+.include $ROOT/benches/board.spice
+
+* supply ramps from 0 in 1 us; the reference, input and clock levels follow it
+vsup vsupi 0 pwl(0 0 1u {vdd})
+bramp ramp 0 v = v(vsupi)/{vdd}
+bvcm vcmi 0 v = 0.9*v(ramp)
+bvinp vinpi 0 v = 1.1*v(ramp)
+bvinn vinni 0 v = 0.7*v(ramp)
+
+* clocks, 100 ns period, scaled by the ramp
+vq1 q1 0 pulse(1 0 50n 0.2n 0.2n 49.8n 100n)
+vq1e q1e 0 pulse(1 0 49n 0.2n 0.2n 50.8n 100n)
+vq2 q2 0 pulse(0 1 52n 0.2n 0.2n 45.8n 100n)
+bp1 p1i 0 v = v(q1)*v(vsupi)
+bp1e p1ei 0 v = v(q1e)*v(vsupi)
+bp2 p2i 0 v = v(q2)*v(vsupi)
+
+.options reltol=1e-4
+.save v(voutp) v(voutn) v(p2) i(vsup) @m.xdut.x1.xbias.xm1.msky130_fd_pr__nfet_01v8[id]
+
+.control
+set num_threads=1
+tran 0.1n 10u 0 0.2n uic
+
+* waveform for the settling of every sample
+let vd = v(voutp) - v(voutn)
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata startup.txt vd p2
+
+* reference current of the bias core at the end
+meas tran iref avg @m.xdut.x1.xbias.xm1.msky130_fd_pr__nfet_01v8[id] from=9u to=10u
+let iref_ua = iref*1e6
+echo "iref_ua = $&iref_ua"
+.endc
+.end

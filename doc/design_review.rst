@@ -1,0 +1,80 @@
+Design review
+=============
+
+The plan was reviewed before circuit work by reviewers who had only the specification, the
+plan and the locked limits. They worked concrete cases by hand and ran no simulation. A second
+review of the plan added case S1. Each row gives the failing case, its severity, what the design
+does about it and the run that covers it. Runs named here are ``make sim`` or ``signoff run`` on
+the schematic unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - Linear benches with 1 Tohm DC paths let junction gmin and hot leakage pull the
+       floating nodes (cmc above all) far from the clocked operating point, so gain, phase
+       margin and noise would be measured at a point the stage never has.
+     - Blocks dc_gain, the six phase margins and dynamic_range.
+     - 100 Mohm noiseless twins across Cs and Cf, and 10 Mohm from cmc to the output common
+       mode plus vbn minus vcm (benches/board_linear.spice). Each linear bench prints its
+       operating point; the stage bench prints the same nodes at the end of its last P2.
+     - gain and stage benches at every corner. The comparison is open: see
+       doc/verification.rst.
+   * - R2
+     - During P1 the amplifier runs open loop. The bottom-plate jump kicks the top plates,
+       and the outputs integrate the kick and the offset towards a rail before P2.
+     - Degrades settling margin.
+     - P1E gates tie both top plates to vcm and to each other (10/20 um lvt gates, so the
+       kick dies in about 1 ns). Settling is measured from the drifted start.
+     - step bench prints vd_edge_up_v and vd_edge_down_v. The worst offset seed at ss_cold is
+       still to run (signoff/pending).
+   * - R3
+     - The headroom budget forces a noise factor near 4.3, so the estimate lands at 68 dB.
+     - Blocks dynamic_range.
+     - Co of 1.25 pF a side in the core array; sinks at L = 1 to cut their flicker, which
+       was the largest term at L = 0.5; input pair widened to gm/Id near 17.
+     - noise bench at tt, which prints the main contributors.
+   * - R4
+     - Sinks sized at tt go into triode at -0.8 V at ff_hot as overdrives grow 1.45 times.
+     - Blocks dc_gain at ff_hot.
+     - vcm at 0.9 V; sinks at L = 1 with 0.3 V of vds; every stack device printed by the
+       headroom bench.
+     - headroom and gain benches at every corner; the crossings run by make crossings.
+   * - R5
+     - Standard pfet_01v8 cascodes need a gate near 0.1 V at ss_cold, below booster_p's
+       range.
+     - Blocks dc_gain at ss_cold.
+     - PMOS cascodes are pfet_01v8_lvt; booster_p's output sits near 0.75 V at ss_cold.
+     - headroom bench prints py1/py2 and the margins of booster_p's output cascodes.
+   * - R6
+     - A one-pole settling budget at tt hides 34 to 36 ns at ss_cold.
+     - Degrades settling margin.
+     - Main loop near 85 degrees of phase margin, booster unity-gain frequencies at 2 to 3
+       times the main loop's.
+     - step bench at ss_cold; loops bench.
+   * - R7
+     - Offset runs of 3 us each and long clocked benches push CI past 30 minutes.
+     - Misses the CI time aim.
+     - Clocked benches start with cmc near its settled level (.ic) and inside P1, offset runs
+       last 0.5 us, the sine bench 6.8 us.
+     - CI log, which gives the time of make test.
+   * - R8
+     - Without the sampling gates' tracking distortion the model's SFDR would not match the
+       transistors'.
+     - Likely blocks model_agreement.
+     - Not built yet: the model is listed in signoff/pending with this term in its
+       description.
+     - model bench, when built.
+   * - S1
+     - At fast, 105 C and 1.71 V the high output at 1.3 V leaves 0.41 V for the top stack,
+       less than its Vdsat, so gain and linearity fall at the swing ends while every locked
+       corner passes.
+     - Degrades dc_gain and sfdr at a crossing no locked corner covers.
+     - See doc/verification.rst for the figures at this crossing and what was changed.
+     - make crossings (gain, headroom and sine at ff, 105 C, 1.71 V).

@@ -1,0 +1,43 @@
+Design failures
+===============
+
+Each entry is a failure met while designing, with its cause and fix.
+
+Standard-device switches dead near mid-supply at ss_cold
+    The first transmission gate used nfet_01v8 and pfet_01v8. At ss_cold and 1.71 V its
+    on-resistance rose from 97 ohm at tt to about 1.5 kohm near 0.95 V, and the 0.9 V gates
+    reached 17 kohm. Body effect lifts both thresholds above what the gate drive can overcome.
+    Fix: nfet_01v8_lvt at L = 0.15 and pfet_01v8_lvt at L = 0.35 in tgate and in the CMFB
+    switches.
+
+Booster loops at 36 degrees of phase margin
+    With only the cascode gates as load, both boosters crossed near 650 MHz, where the folding
+    node of booster_p adds its pole. Fix: 0.15 pF (booster_n) and 0.25 pF (booster_p) of MIM on
+    each booster output, which puts their unity-gain frequencies at 2 to 3 times the main loop's
+    and their margins near 70 to 80 degrees.
+
+Sink flicker over the noise budget
+    With the NMOS sinks at L = 0.5 the dynamic-range estimate was 67.7 dB, and the sinks were the
+    largest term, a third of it flicker. Fix: sinks and tail at L = 1 (with every vbn mirror and
+    the bias replica at L = 1), input pair widened to W = 120, Co raised to 1.25 pF a side.
+
+Output common mode 46 mV low
+    The top sources deliver 12% less than their replica because their vds is 0.21 V against the
+    replica's 1.1 V, so cmc had to sit 46 mV below vbn and the output common mode followed. Fix:
+    the fixed sinks went from W = 80 to W = 68, which centres cmc on vbn at tt.
+
+Outputs at the rail during P1
+    With 2/4 um top-plate gates the P1 kick took several ns to decay and the open-loop amplifier
+    carried the outputs to the rails, so every amplify phase started 2.5 V from its target. Fix:
+    10/20 um lvt gates for P1E; the drift now ends near 1.3 V differential and tt settling fell
+    from 22 to 17 ns.
+
+Clock buffer with swapped outputs
+    An early buffer had three inverters on the true output, so every switch was on in the wrong
+    phase and the stage gave four times its input. Fix: out takes an even number of inversions.
+    The stage bench's gain fit (gain_fit, 2.0003 at tt) shows such a swap as a wrong gain.
+
+Gain bench that could not fail
+    The gain bench stopped with an error when the loop could not place the output, so the
+    swapped-booster fault gave no figure instead of a low one. Fix: the bench reports the miss
+    and measures the gain where the output sits.

@@ -1,0 +1,46 @@
+* Decabo stage
+
+* Stage as the ADC sees it
+.subckt stage vdd vss vinp vinn voutp voutn vcm p1 p1e p2
+x1 vdd vss vinp vinn voutp voutn vcm p1 p1e p2 topp topn cmc cmc vbn
++ voutp voutn gn1 gn2 gn1 gn2 gp1 gp2 gp1 gp2 stage_open
+.ends stage
+
+* Stage with its loops brought out in pairs
+* cmx drives and cmy is driven in the output common-mode loop; topp, topn and vbn are taps
+* for the linear benches. The other pairs are those of core_open.
+.subckt stage_open vdd vss vinp vinn voutp voutn vcm p1 p1e p2 topp topn cmx cmy vbn
++ ox1 ox2 nx1 nx2 ny1 ny2 px1 px2 py1 py2
+
+* bias and core
+xbias vdd vss vbn vbp vcn vcp vrefn vrefp bias
+xcore vdd vss topp topn voutp voutn csp csn cfp cfn cmy vbp vbn vcn vcp vrefn vrefp
++ ox1 ox2 nx1 nx2 ny1 ny2 px1 px2 py1 py2 core_open
+
+* clock drivers
+xk1 p1 p1t p1b vdd vss clkbuf
+xk2 p1e p1et p1eb vdd vss clkbuf
+xk3 p2 p2t p2b vdd vss clkbuf
+
+* sampling gates, P1
+xs1 vinp csp p1t p1b vdd vss tgate wn=80 wp=160 nfn=16 nfp=16
+xs2 vinp cfp p1t p1b vdd vss tgate wn=80 wp=160 nfn=16 nfp=16
+xs3 vinn csn p1t p1b vdd vss tgate wn=80 wp=160 nfn=16 nfp=16
+xs4 vinn cfn p1t p1b vdd vss tgate wn=80 wp=160 nfn=16 nfp=16
+
+* top plates to vcm and to each other, P1E
+* The short keeps the amplifier's inputs equal while it runs open loop, so only its own
+* offset drives the outputs during P1.
+xe1 topp vcm p1et p1eb vdd vss tgate wn=10 wp=20 nfn=2 nfp=2
+xe2 topn vcm p1et p1eb vdd vss tgate wn=10 wp=20 nfn=2 nfp=2
+xe3 topp topn p1et p1eb vdd vss tgate wn=10 wp=20 nfn=2 nfp=2
+
+* flip-around, P2
+xa1 csp vcm p2t p2b vdd vss tgate wn=40 wp=80 nfn=8 nfp=8
+xa2 csn vcm p2t p2b vdd vss tgate wn=40 wp=80 nfn=8 nfp=8
+xa3 cfp voutp p2t p2b vdd vss tgate wn=40 wp=80 nfn=8 nfp=8
+xa4 cfn voutn p2t p2b vdd vss tgate wn=40 wp=80 nfn=8 nfp=8
+
+* output common-mode feedback
+xcm vdd vss voutp voutn cmx vcm vbn p1t p1b p2t p2b cmfb
+.ends stage_open
