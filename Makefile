@@ -7,7 +7,7 @@ BENCH ?= sine
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all netlists drawn test meas-test signoff sim op crossings clean
+.PHONY: all netlists drawn test meas-test signoff sim op crossings plots clean
 
 all: netlists
 	signoff sim signoff/decabo.toml sine --corner tt
@@ -41,11 +41,18 @@ sim: netlists
 
 # stack headroom and booster ranges at the corners and crossings
 op: netlists
-	tclsh flow/op.tcl
+	@set -e; mkdir -p build; for corner in tt ss_cold ff_hot; do \
+	    signoff sim signoff/decabo.toml headroom --corner $$corner > build/headroom_$$corner.log; \
+	    head -n 1 build/headroom_$$corner.log; \
+	done
 
 # shortest bench of each block at the crossings, outside CI
 crossings: netlists
 	tclsh flow/crossings.tcl
+
+# datasheet plots from the last full signoff run
+plots:
+	$(PYTHON) doc/plots.py build/signoff/decabo
 
 clean:
 	rm -rf build spec

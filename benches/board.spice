@@ -1,6 +1,7 @@
 * Decabo clocked board
 
-* The deck defines the ideal sources vsupi, vcmi, p1i, p1ei, p2i, vinpi and vinni.
+* The deck defines the ideal sources vsupi, vcmi, p1i, p1ei, p2i, vinpi and vinni, and
+* places the stage as xdut.
 * Everything between them and the stage is here, as the ADC presents it.
 
 * supply, reference and clocks through their source impedances
@@ -14,7 +15,6 @@ rp2 p2i p2 50
 rinp vinpi vinp 100
 rinn vinni vinn 100
 
-* stage and its next-stage load, 1 pF of MIM a side
-xdut vdd 0 vinp vinn voutp voutn vcm p1 p1e p2 stage
+* next-stage load, 1 pF of MIM a side
 xloadp voutp 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 xloadn voutn 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36

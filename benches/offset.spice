@@ -4,6 +4,9 @@ Decabo stage offset
 .include $ROOT/spice/stage.spice
 .include $ROOT/benches/board.spice
 
+* stage under test
+xdut vdd 0 vinp vinn voutp voutn vcm p1 p1e p2 stage
+
 * supply and reference
 vsup vsupi 0 {vdd}
 vcmi vcmi 0 0.9

@@ -4,6 +4,9 @@ Decabo stage start-up
 .include $ROOT/spice/stage.spice
 .include $ROOT/benches/board.spice
 
+* stage under test
+xdut vdd 0 vinp vinn voutp voutn vcm p1 p1e p2 stage
+
 * supply ramps from 0 in 1 us; the reference, input and clock levels follow it
 vsup vsupi 0 pwl(0 0 1u {vdd})
 bramp ramp 0 v = v(vsupi)/{vdd}

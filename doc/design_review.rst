@@ -24,16 +24,16 @@ the schematic unless the row says otherwise.
      - 100 Mohm noiseless twins across Cs and Cf, and 10 Mohm from cmc to the output common
        mode plus vbn minus vcm (benches/board_linear.spice). Each linear bench prints its
        operating point; the stage bench prints the same nodes at the end of its last P2.
-     - gain and stage benches at every corner. The comparison is open: see
-       doc/verification.rst.
+     - gain and stage benches at every corner (doc/verification.rst). Every node agrees within
+       5 mV but the top-plate common mode at ff_hot (6.4 mV), which stays in signoff/pending.
    * - R2
      - During P1 the amplifier runs open loop. The bottom-plate jump kicks the top plates,
        and the outputs integrate the kick and the offset towards a rail before P2.
      - Degrades settling margin.
      - P1E gates tie both top plates to vcm and to each other (10/20 um lvt gates, so the
        kick dies in about 1 ns). Settling is measured from the drifted start.
-     - step bench prints vd_edge_up_v and vd_edge_down_v. The worst offset seed at ss_cold is
-       still to run (signoff/pending).
+     - step bench prints vd_edge_up_v and vd_edge_down_v. It ran at ss_cold on all 30 offset
+       seeds outside CI: 25.4 ns at worst (doc/verification.rst).
    * - R3
      - The headroom budget forces a noise factor near 4.3, so the estimate lands at 68 dB.
      - Blocks dynamic_range.
@@ -76,5 +76,7 @@ the schematic unless the row says otherwise.
        less than its Vdsat, so gain and linearity fall at the swing ends while every locked
        corner passes.
      - Degrades dc_gain and sfdr at a crossing no locked corner covers.
-     - See doc/verification.rst for the figures at this crossing and what was changed.
-     - make crossings (gain, headroom and sine at ff, 105 C, 1.71 V).
+     - Held in part. M5 is 244 mV past BSIM's vdsat there, but gain is 80.9 dB and SFDR
+       80.8 dB. Wider M5 and a higher folding node did not help (doc/verification.rst), so
+       the sizes stay and both figures became rows.
+     - rows dc_gain_low_supply and sfdr_low_supply, at ff_hot with the supply at 1.71 V.

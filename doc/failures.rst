@@ -41,3 +41,9 @@ Gain bench that could not fail
     The gain bench stopped with an error when the loop could not place the output, so the
     swapped-booster fault gave no figure instead of a low one. Fix: the bench reports the miss
     and measures the gain where the output sits.
+
+Step bench with a 48 ns gap before P1
+    The first step bench ended each stretched P2 48 ns before the next P1. With every switch open
+    for that long the open-loop amplifier ran to the rail and booster_p's output fell to 0 V, and
+    its recovery made settling at ss, 105 C, 1.71 V take 44.2 ns. Fix: each stretched P2 ends 2 ns
+    before the next P1, as a normal one does. The case stays as the row settling_hot.

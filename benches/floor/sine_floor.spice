@@ -1,0 +1,10 @@
+Decabo numerical floor, coherent sine on an ideal stage
+
+.include $ROOT/benches/floor/ideal_stage.spice
+.include $ROOT/benches/board.spice
+
+* ideal stage in place of the stage
+xdut vdd 0 vinp vinn voutp voutn vcm p1 p1e p2 stage_ideal
+
+.include $ROOT/benches/sine_drive.spice
+.end

@@ -1,0 +1,227 @@
+Decabo datasheet
+================
+
+Decabo is a fully differential switched-capacitor stage with a gain of exactly two, the front
+stage of a 12-bit, 10 MS/s monitor ADC. It samples the differential input on Cs and Cf (1 pF each
+a side, bottom-plate sampling) during P1 and flips Cf around a gain-boosted folded-cascode OTA
+during P2, so the differential output is twice the sampled input. It drives 1 pF a side into the
+next stage and settles to 0.05% well inside the 46 ns amplify phase. It uses SKY130 1.8 V devices
+and runs from 1.71 to 1.89 V over -40 to 105 C.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.71 to 1.89 V, one domain
+   * - vinp, vinn
+     - in
+     - common mode vcm, full scale +-0.4 V differential
+   * - voutp, voutn
+     - out
+     - common mode vcm, full scale +-0.8 V differential, 1 pF load a side
+   * - vcm
+     - in
+     - 0.9 V reference from the ADC; sets input, output and amplifier input common mode
+   * - p1, p1e, p2
+     - in
+     - non-overlapping clocks, levels vss and vdd
+
+In each 100 ns period, counted from the rise of p1, p1 is high from 0 to 50 ns, p1e from 0 to
+49 ns and p2 from 52 to 98 ns. The input is sampled at the fall of p1e. The output is valid 0.5 ns
+before p2 falls. There is no output reset: the amplifier runs open loop during P1 with its inputs
+tied together, and each amplify phase starts from where P1 left the outputs.
+
+Performance
+-----------
+
+Figures from ``signoff run signoff/decabo.toml`` of 2026-12-25 (started 10:18 UTC), on the
+schematic with estimated wire loads. Corners: tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C, passives
+high), ff_hot (1.89 V, 105 C, passives low). The last two rows are the project's own, at ff_hot
+with the supply at 1.71 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - settling of a 1.6 V step to 0.05% (ns)
+     - at most 40
+     - 15.9
+     - 22.5
+     - 11.9
+   * - SFDR, 1.09375 MHz, 1.6 Vpp, 64 samples (dB)
+     - at least 66
+     - 80.2
+     - 75.8
+     - 101.8
+   * - lowest DC gain over +-0.8 V (dB)
+     - at least 80
+     - 101.8
+     - 103.5
+     - 94.3
+   * - phase margin, main loop (deg)
+     - at least 60
+     - 85.2
+     - 86.1
+     - 83.8
+   * - phase margin, booster_n and booster_p (deg)
+     - at least 45
+     - 78.8, 71.6
+     - 78.5, 73.0
+     - 78.5, 70.3
+   * - phase margin, output common mode (deg)
+     - at least 45
+     - 96.9
+     - 94.0
+     - 101.2
+   * - phase margin, booster_n and booster_p common mode (deg)
+     - at least 45
+     - 54.3, 58.5
+     - 62.9, 59.3
+     - 49.5, 56.8
+   * - start-up from a 1 us supply ramp (us)
+     - at most 5
+     - 1.70
+     - 2.00
+     - 1.40
+   * - largest error of the staircase, offset removed (% of 1.6 V)
+     - 0.05 at tt, 0.1 elsewhere
+     - 0.0081
+     - 0.0176
+     - 0.0119
+   * - input-referred offset, sigma of 30 seeds (mV)
+     - at most 3
+     - 1.62
+     -
+     -
+   * - dynamic range, estimate from .noise plus kT/C (dB)
+     - at least 68
+     - 68.4
+     -
+     -
+   * - power at 10 MS/s (mW)
+     - at most 6
+     - 3.91
+     -
+     -
+   * - DC gain at 1.71 V, ff, 105 C (dB)
+     - at least 80
+     -
+     -
+     - 80.9
+   * - SFDR at 1.71 V, ff, 105 C (dB)
+     - at least 66
+     -
+     -
+     - 80.8
+
+The dynamic range is an estimate: ngspice has no periodic noise analysis and its devices make no
+noise in a transient, so the figure adds the .noise of the amplify state (1 kHz to 10 GHz,
+3.00e-8 V2 at the output at tt) to the kT/C of Cs and Cf carried to the output
+(2kT(Cs+Cf)/Cf^2, 1.66e-8 V2). Of the amplifier's part the sinks give 36%, the input pair 29%,
+the top sources 24% and the switches of the amplify state 3%, as the noise bench prints them.
+
+The real-number model and its two rows (SNDR at ss_cold and the model's SFDR against the
+transistors') are not built yet, nor is the layout of the core; settling and SFDR will be held on
+the extracted core once it is drawn. signoff/pending lists both.
+
+.. image:: img/settling.png
+
+.. image:: img/spectrum.png
+
+.. image:: img/gain.png
+
+The plots are written by doc/plots.py from the sign-off run above (``make plots``).
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Content
+     - Current at tt
+   * - ota_main
+     - NMOS-input folded cascode: lvt input pair (120/0.4 um), pfet_01v8 top sources (360/0.5 um,
+       875 uA each), pfet_01v8_lvt cascodes, nfet_01v8 cascodes, sinks at L = 1 split into a fixed
+       part on vbn and a part on cmc
+     - 1.75 mA
+   * - booster_n
+     - PMOS-input folded cascode that senses the NMOS cascode sources (near 0.25 V) and drives
+       their gates (near 1.0 V); its own common-mode feedback holds its outputs at vrefn; 0.15 pF
+       of MIM on each output
+     - about 0.2 mA
+   * - booster_p
+     - NMOS-input folded cascode for the lvt PMOS cascodes (sources near 1.5 V, gates near 1.0 V);
+       common mode held at vrefp; 0.25 pF of MIM on each output to vdd
+     - about 0.2 mA
+   * - cmfb
+     - switched-capacitor common-mode feedback: 0.1 pF sense caps from each output to cmc, 50 fF
+       caps refreshed between vcm and vbn in P1 and placed across the sense caps in P2
+     - none
+   * - bias
+     - constant-gm beta multiplier on res_high_po with cascoded mirrors and a start-up branch;
+       makes vbn, vbp, the boosters' cascode biases and their common-mode references from replicas
+       of the devices they set
+     - 0.13 mA
+   * - tgate
+     - lvt transmission gate, sizes as instance parameters: 80/160 um for sampling, 10/20 um for
+       the top plates, 40/80 um in P2
+     - none
+   * - clkbuf
+     - inverter chain with a true and a complement output, edges aligned within 0.02 ns and under
+       0.16 ns into the sampling gates
+     - 0.03 mA each
+   * - core
+     - ota_main, both boosters, Cs and Cf as four 250 fF MIM units a side, and Co of five units
+       (1.25 pF) a side, which sets the noise bandwidth of the amplify phase
+     -
+
+Changes from the original technique
+-----------------------------------
+
+The amplifier follows the published gain-boosted folded cascode whose boosters are themselves
+folded cascodes (Bult and Geelen, "A fast-settling CMOS op amp for SC circuits with 90-dB DC
+gain"). Carrying it to a 1.8 V supply on SKY130 changed the following.
+
+- The common-mode feedback of the main amplifier senses the outputs with switched capacitors
+  instead of resistors. A resistive divider across the outputs draws current whenever the output
+  is differential, so it loads the output ("Operational amplifier design", section Common-mode
+  feedback). Here the boosted output resistance is several Mohm, and any divider small enough to
+  be practical would set the gain. The sense caps draw no DC current and are part of the load,
+  and their charge is refreshed from vcm and vbn once a period.
+- The input pair is lvt, so the tail keeps its vds at a 0.9 V input common mode at ss_cold, and the
+  PMOS cascodes are lvt, because a standard pfet_01v8 cascode needs a gate near 0.1 V at ss_cold,
+  below what booster_p can drive.
+- Each booster has its own continuous-time common-mode feedback (two differential pairs against a
+  replica gate voltage from the bias), so the cascode source levels follow the corners with the
+  devices they bias.
+- Each booster output carries a MIM capacitor that puts the booster's unity-gain frequency at two
+  to three times the main loop's, below the folding-node pole. Without it both boosters crossed
+  near 650 MHz with 36 to 66 degrees of margin.
+- The sinks, the tail and every vbn mirror are at L = 1, which took the sinks' flicker from the
+  largest noise term to a minor one.
+- The switches are lvt transmission gates. Standard devices leave a dead zone near mid-supply at
+  ss_cold and 1.71 V.
+
+Integration notes
+-----------------
+
+- The stage has no output reset. By the end of P1 the outputs can stand 1.43 V differential away
+  from zero (worst of 30 mismatch seeds at ss_cold), and the next amplify phase recovers it inside
+  the settling figure above (25.4 ns at worst on those seeds).
+- vcm must hold 0.9 V with 20 ohm of source impedance; the P1E gates and the CMFB refresh draw
+  charge from it every period.
+- After the supply ramp, allow the start-up time above (2.0 us at ss_cold) before the samples are
+  valid.

@@ -22,13 +22,14 @@ during P2, and drives 1 pF a side into the next stage. It runs from 1.71 to 1.89
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/decabo.toml` on the schematic (no layout
-is drawn yet), corners tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C) and ff_hot (1.89 V, 105 C). The
-run and its date are named in doc/datasheet.rst, which also gives the figures at each corner.
+Figures from `signoff run signoff/decabo.toml` of 2026-12-25 (started 10:18 UTC, verdict
+SIGNOFF OPEN with only the model rows open), on the schematic: no layout is drawn yet. Corners are
+tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C) and ff_hot (1.89 V, 105 C); doc/datasheet.rst gives
+each corner. The last three rows are the project's own, at crossings of the ranges.
 
 | Row | Limit | Worst | Where | Source |
 | --- | --- | --- | --- | --- |
-| settling, 1.6 V step to 0.05% | at most 40 ns | 28.7 ns | ss_cold | schematic |
+| settling, 1.6 V step to 0.05% | at most 40 ns | 22.5 ns | ss_cold | schematic |
 | sfdr, 1.09375 MHz, 64 samples | at least 66 dB | 75.8 dB | ss_cold | schematic |
 | dc_gain over +-0.8 V | at least 80 dB | 94.3 dB | ff_hot | schematic |
 | pm_main | at least 60 deg | 83.8 deg | ff_hot | schematic |
@@ -36,13 +37,16 @@ run and its date are named in doc/datasheet.rst, which also gives the figures at
 | pm_cmfb | at least 45 deg | 94.0 deg | ss_cold | schematic |
 | pm_boost_n_cm, pm_boost_p_cm | at least 45 deg | 49.5, 56.8 deg | ff_hot | schematic |
 | startup | at most 5 us | 2.0 us | ss_cold | schematic |
-| function_typical | at most 0.05% | 0.008% | tt | schematic |
-| function | at most 0.1% | 0.018% | ss_cold | schematic |
-| offset, sigma of 30 seeds | at most 3 mV | 2.33 mV | tt | schematic |
-| dynamic_range (estimate) | at least 68 dB | 68.4 dB | tt | schematic, estimate from .noise plus kT/C |
+| function_typical | at most 0.05% | 0.0081% | tt | schematic |
+| function | at most 0.1% | 0.0176% | ss_cold | schematic |
+| offset, sigma of 30 seeds | at most 3 mV | 1.62 mV | tt | schematic |
+| dynamic_range | at least 68 dB | 68.4 dB | tt | schematic, an estimate from .noise plus kT/C |
 | power | at most 6 mW | 3.9 mW | tt | schematic |
 | sndr_model | at least 62 dB | not built | ss_cold | model |
 | model_agreement | at most 3 dB | not built | tt | model |
+| dc_gain_low_supply | at least 80 dB | 80.9 dB | ff_hot at 1.71 V | schematic |
+| sfdr_low_supply | at least 66 dB | 80.8 dB | ff_hot at 1.71 V | schematic |
+| settling_hot | at most 40 ns | 20.9 ns | ss_cold at 105 C | schematic, from `make crossings` of 2026-12-25 |
 
 What is not met or not built stands in signoff/pending, which CI prints.
 
