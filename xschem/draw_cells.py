@@ -220,7 +220,8 @@ def cmfb():
         why = ("lvt, small: cmc carries only common mode,\nso their charge moves only the output\ncommon mode. Standard devices would not\nconduct near 0.9 V at ss_cold"
                if i == 0 else "as S1")
         sh.fet('nl', 'M%sn' % name, x, y, a, clock, b, 'vss', 1, 0.15, 1, why)
-        sh.fet('pl', 'M%sp' % name, x + 440, y, a, clock + 'b', b, 'vdd', 2, 0.35, 1, "")
+        sh.fet('pl', 'M%sp' % name, x + 440, y, a, clock + 'b', b, 'vdd', 2, 0.35, 1,
+               "PMOS half, twice the NMOS width" if i == 0 else "as S1")
     sh.write('cmfb.sch')
 
 

@@ -1,0 +1,32 @@
+# Wall time of each bench run
+
+# usage: tclsh flow/bench_times.tcl RUNFOLDER
+# Prints, for every bench and corner of a finished signoff run, the seconds from its deck being
+# written to its last log, and the sum for each bench.
+
+set root [lindex $argv 0]
+set runs [lsort [glob -nocomplain -type d [file join $root spec * *]]]
+if {[llength $runs] == 0} {
+    puts stderr "bench_times: no bench runs under $root/spec"
+    exit 1
+}
+
+set total [dict create]
+foreach run $runs {
+    set deck [file join $run run.sp]
+    set logs [glob -nocomplain [file join $run *.log]]
+    if {![file exists $deck] || [llength $logs] == 0} {
+        continue
+    }
+    set last 0
+    foreach log $logs {
+        set last [expr {max($last, [file mtime $log])}]
+    }
+    set seconds [expr {$last - [file mtime $deck]}]
+    set bench [file tail [file dirname $run]]
+    dict incr total $bench $seconds
+    puts [format "%-10s %-28s %5d s" $bench [file tail $run] $seconds]
+}
+dict for {bench seconds} $total {
+    puts [format "%-10s %-28s %5d s" $bench "all runs" $seconds]
+}
