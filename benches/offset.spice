@@ -7,14 +7,8 @@ Decabo stage offset
 * stage under test
 xdut vdd 0 vinp vinn voutp voutn vcm p1 p1e p2 stage
 
-* supply and reference
-vsup vsupi 0 {vdd}
-vcmi vcmi 0 0.9
-
-* clocks, 100 ns period, starting inside P1
-vp1 p1i 0 pulse({vdd} 0 50n 0.2n 0.2n 49.8n 100n)
-vp1e p1ei 0 pulse({vdd} 0 49n 0.2n 0.2n 50.8n 100n)
-vp2 p2i 0 pulse(0 {vdd} 52n 0.2n 0.2n 45.8n 100n)
+* supply, reference and 100 ns clocks
+.include $ROOT/benches/clocks.spice
 
 * zero differential input
 vinp vinpi 0 0.9

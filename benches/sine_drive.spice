@@ -1,15 +1,9 @@
 * Decabo coherent sine drive
 
-* Sources, clocks and the run of the bench, shared with its numerical-floor twin.
+* Sources and the run of the bench, shared with its numerical-floor twin.
 
-* supply and reference
-vsup vsupi 0 {vdd}
-vcmi vcmi 0 0.9
-
-* clocks, 100 ns period, starting inside P1
-vp1 p1i 0 pulse({vdd} 0 50n 0.2n 0.2n 49.8n 100n)
-vp1e p1ei 0 pulse({vdd} 0 49n 0.2n 0.2n 50.8n 100n)
-vp2 p2i 0 pulse(0 {vdd} 52n 0.2n 0.2n 45.8n 100n)
+* supply, reference and 100 ns clocks
+.include $ROOT/benches/clocks.spice
 
 * 1.09375 MHz, 7 cycles in 64 samples, 0.8 Vpp differential in for 1.6 Vpp out
 vinp vinpi 0 sin(0.9 0.2 1.09375meg 0 0 0)
