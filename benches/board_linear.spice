@@ -4,6 +4,10 @@
 * out in a pair of nodes and joined by a probe (a zero-volt source and a zero current
 * source) whose AC parts the loop-gain deck switches on one at a time.
 
+* core on its schematic, with wire loads estimated from the extraction
+.include $ROOT/spice/core_open.spice
+.include $ROOT/benches/core_wires.spice
+
 * supply, reference and clock levels through their source impedances
 vsup vsupi 0 {vdd}
 rsup vsupi vdd 1

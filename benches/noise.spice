@@ -39,8 +39,8 @@ let fixed_sinks_uv2 = 2e12 * onoise_total.m.xdut.xcore.xota.xm9.msky130_fd_pr__n
 let cmc_sinks_uv2 = 2e12 * onoise_total.m.xdut.xcore.xota.xm11.msky130_fd_pr__nfet_01v8^2
 let pmos_cascodes_uv2 = 2e12 * onoise_total.m.xdut.xcore.xota.xm5.msky130_fd_pr__pfet_01v8_lvt^2
 let nmos_cascodes_uv2 = 2e12 * onoise_total.m.xdut.xcore.xota.xm7.msky130_fd_pr__nfet_01v8^2
-let cs_switches_uv2 = 2e12 * (onoise_total.m.xdut.xa1.xm1.msky130_fd_pr__nfet_01v8_lvt^2 + onoise_total.m.xdut.xa1.xm2.msky130_fd_pr__pfet_01v8_lvt^2)
-let cf_switches_uv2 = 2e12 * (onoise_total.m.xdut.xa3.xm1.msky130_fd_pr__nfet_01v8_lvt^2 + onoise_total.m.xdut.xa3.xm2.msky130_fd_pr__pfet_01v8_lvt^2)
+let cs_switches_uv2 = 2e12 * (onoise_total.m.xdut.xring.xa1.xm1.msky130_fd_pr__nfet_01v8_lvt^2 + onoise_total.m.xdut.xring.xa1.xm2.msky130_fd_pr__pfet_01v8_lvt^2)
+let cf_switches_uv2 = 2e12 * (onoise_total.m.xdut.xring.xa3.xm1.msky130_fd_pr__nfet_01v8_lvt^2 + onoise_total.m.xdut.xring.xa3.xm2.msky130_fd_pr__pfet_01v8_lvt^2)
 echo "input_pair_uv2 = $&input_pair_uv2"
 echo "top_sources_uv2 = $&top_sources_uv2"
 echo "fixed_sinks_uv2 = $&fixed_sinks_uv2"

@@ -4,6 +4,15 @@ Decabo stage full-scale step
 .include $ROOT/spice/stage.spice
 .include $ROOT/benches/board.spice
 
+* leaf cells, for configurations that list the core alone
+.include $ROOT/build/xschem/ota_main.spice
+.include $ROOT/build/xschem/booster_n.spice
+.include $ROOT/build/xschem/booster_p.spice
+.include $ROOT/build/xschem/bias.spice
+.include $ROOT/build/xschem/cmfb.spice
+.include $ROOT/build/xschem/tgate.spice
+.include $ROOT/build/xschem/clkbuf.spice
+
 * stage under test
 xdut vdd 0 vinp vinn voutp voutn vcm p1 p1e p2 stage
 

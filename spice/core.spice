@@ -1,21 +1,15 @@
 * Decabo core
 
-* Core with every loop closed
+* Core as drawn: amplifier, both boosters and the capacitor array
 .subckt core vdd vss inp inn outp outn csp csn cfp cfn cmc vbp vbn vcn vcp vrefn vrefp
-x1 vdd vss inp inn outp outn csp csn cfp cfn cmc vbp vbn vcn vcp vrefn vrefp
-+ outp outn gn1 gn2 gn1 gn2 gp1 gp2 gp1 gp2 core_open
+xota vdd vss inp inn outp outn cmc vbp vbn gn1 gn2 gp1 gp2 s1 s2 f1 f2 ota_main
+xbn vdd vss s1 s2 gn1 gn2 gn1 gn2 vbp vbn vcn vcp vrefn booster_n
+xbp vdd vss f1 f2 gp1 gp2 gp1 gp2 vbp vbn vcn vcp vrefp booster_p
+xarray vss inp inn outp outn csp csn cfp cfn core_array
 .ends core
 
-* Core with its loops brought out in pairs
-* Each pair is the driving side (ox, nx, px) and the driven side (outp/outn, ny, py) of one
-* loop. The linear benches put their loop probes between them; core joins them.
-.subckt core_open vdd vss inp inn outp outn csp csn cfp cfn cmc vbp vbn vcn vcp vrefn vrefp
-+ ox1 ox2 nx1 nx2 ny1 ny2 px1 px2 py1 py2
-
-* amplifier and boosters
-xota vdd vss inp inn ox1 ox2 cmc vbp vbn ny1 ny2 py1 py2 s1 s2 f1 f2 ota_main
-xbn vdd vss s1 s2 nx1 nx2 ny1 ny2 vbp vbn vcn vcp vrefn booster_n
-xbp vdd vss f1 f2 px1 px2 py1 py2 vbp vbn vcn vcp vrefp booster_p
+* Capacitor array
+.subckt core_array vss inp inn outp outn csp csn cfp cfn
 
 * Cs, p half: 4 units of 250 fF, top plate on the amplifier input
 xcsp1 inp csp sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
@@ -53,10 +47,4 @@ xcon2 outn vss sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
 xcon3 outn vss sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
 xcon4 outn vss sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
 xcon5 outn vss sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
-
-* estimated wire loads of the array, removed once the core is drawn
-cwire_inp inp vss 20f
-cwire_inn inn vss 20f
-cwire_outp outp vss 50f
-cwire_outn outn vss 50f
-.ends core_open
+.ends core_array

@@ -1,21 +1,29 @@
 * Decabo stage
 
-* Stage as the ADC sees it
+* Stage as the ADC sees it, on the drawn core
 .subckt stage vdd vss vinp vinn voutp voutn vcm p1 p1e p2
-x1 vdd vss vinp vinn voutp voutn vcm p1 p1e p2 topp topn cmc cmc vbn
-+ voutp voutn gn1 gn2 gn1 gn2 gp1 gp2 gp1 gp2 stage_open
+xring vdd vss vinp vinn voutp voutn vcm p1 p1e p2 topp topn csp csn cfp cfn cmc
++ vbp vbn vcn vcp vrefn vrefp stage_ring
+xcore vdd vss topp topn voutp voutn csp csn cfp cfn cmc vbp vbn vcn vcp vrefn vrefp core
 .ends stage
 
-* Stage with its loops brought out in pairs
-* cmx drives and cmy is driven in the output common-mode loop; topp, topn and vbn are taps
-* for the linear benches. The other pairs are those of core_open.
+* Stage with its loops brought out in pairs, for the linear benches
+* cmx drives and cmy is driven in the output common-mode loop; topp, topn and vbn are taps.
+* The other pairs are those of core_open.
 .subckt stage_open vdd vss vinp vinn voutp voutn vcm p1 p1e p2 topp topn cmx cmy vbn
 + ox1 ox2 nx1 nx2 ny1 ny2 px1 px2 py1 py2
-
-* bias and core
-xbias vdd vss vbn vbp vcn vcp vrefn vrefp bias
+xring vdd vss vinp vinn voutp voutn vcm p1 p1e p2 topp topn csp csn cfp cfn cmx
++ vbp vbn vcn vcp vrefn vrefp stage_ring
 xcore vdd vss topp topn voutp voutn csp csn cfp cfn cmy vbp vbn vcn vcp vrefn vrefp
 + ox1 ox2 nx1 nx2 ny1 ny2 px1 px2 py1 py2 core_open
+.ends stage_open
+
+* Bias, clock drivers, switches and common-mode feedback around the core
+.subckt stage_ring vdd vss vinp vinn voutp voutn vcm p1 p1e p2 topp topn csp csn cfp cfn cmc
++ vbp vbn vcn vcp vrefn vrefp
+
+* bias
+xbias vdd vss vbn vbp vcn vcp vrefn vrefp bias
 
 * clock drivers
 xk1 p1 p1t p1b vdd vss clkbuf
@@ -42,5 +50,5 @@ xa3 cfp voutp p2t p2b vdd vss tgate wn=40 wp=80 nfn=8 nfp=8
 xa4 cfn voutn p2t p2b vdd vss tgate wn=40 wp=80 nfn=8 nfp=8
 
 * output common-mode feedback
-xcm vdd vss voutp voutn cmx vcm vbn p1t p1b p2t p2b cmfb
-.ends stage_open
+xcm vdd vss voutp voutn cmc vcm vbn p1t p1b p2t p2b cmfb
+.ends stage_ring

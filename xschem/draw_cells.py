@@ -107,10 +107,6 @@ def ota_main():
     sh.fet('n', 'M11', left, 560, 's1', 'cmc', 'vss', 'vss', 40, 1, 4,
            "175 uA set by the common-mode\nfeedback, L=1 as for M9")
     sh.fet('n', 'M12', right, 560, 's2', 'cmc', 'vss', 'vss', 40, 1, 4, "matched to M11")
-    loads = [('outp', '30f'), ('outn', '30f'), ('f1', '15f'), ('f2', '15f'),
-             ('s1', '10f'), ('s2', '10f'), ('inp', '10f'), ('inn', '10f')]
-    for i, (net, value) in enumerate(loads):
-        sh.wire_load('Cwire_' + net, 1760 + 240 * (i % 2), -400 + 200 * (i // 2), net, 'vss', value)
     sh.write('ota_main.sch')
 
 
@@ -155,8 +151,6 @@ def booster_n():
     sh.mim('Cb1', 2640, -440, 'gn1', 'vss', 8.66,
            "0.15 pF, puts the booster unity-gain\nfrequency at 2 to 3 times the main loop")
     sh.mim('Cb2', 3080, -440, 'gn2', 'vss', 8.66, "matched to Cb1")
-    sh.wire_load('Cwire_gn1', 2640, -160, 'gn1', 'vss', '10f')
-    sh.wire_load('Cwire_gn2', 3080, -160, 'gn2', 'vss', '10f')
     sh.write('booster_n.sch')
 
 
@@ -191,8 +185,6 @@ def booster_p():
     sh.mim('Cb1', 2640, -440, 'gp1', 'vdd', 11.18,
            "0.25 pF to vdd, sets the booster unity-gain\nfrequency with 70 degrees of margin")
     sh.mim('Cb2', 3080, -440, 'gp2', 'vdd', 11.18, "matched to Cb1")
-    sh.wire_load('Cwire_gp1', 2640, -160, 'gp1', 'vss', '10f')
-    sh.wire_load('Cwire_gp2', 3080, -160, 'gp2', 'vss', '10f')
     sh.write('booster_p.sch')
 
 
