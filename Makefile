@@ -6,8 +6,9 @@ LIMITS := $(wildcard signoff/*.limits.toml)
 BENCH ?= sine
 CORNER ?= tt
 PYTHON ?= python3
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists drawn test meas-test signoff sim op crossings plots clean
+.PHONY: all netlists drawn layout layout-image test meas-test signoff sim op crossings mismatch plots clean
 
 all: netlists
 	signoff sim signoff/decabo.toml sine --corner tt
@@ -23,11 +24,23 @@ drawn:
 	$(PYTHON) xschem/draw_bias.py build/drawn
 	$(PYTHON) xschem/draw_clkbuf.py build/drawn
 
+# drawn core from its Magic script, GDS under build/layout
+layout: netlists
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl < /dev/null > core.log 2>&1 \
+	    || { tail -n 30 core.log; exit 1; }
+	grep -E '^(ota_main|booster_n|booster_p|core_array|core):' build/layout/core.log
+	test -s build/layout/core.gds
+
+# picture of the drawn core for the datasheet
+layout-image: layout
+	$(PYTHON_EXE) doc/layout_image.py build/layout/core.gds doc/img/core_layout.png
+
 meas-test:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, whole
-signoff: netlists drawn
+signoff: netlists drawn layout
 	@set -e; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config; \
@@ -36,7 +49,7 @@ signoff: netlists drawn
 test: meas-test signoff
 
 # one bench at one corner while designing
-sim: netlists
+sim: netlists layout
 	signoff sim signoff/decabo.toml $(BENCH) --corner $(CORNER)
 
 # stack headroom and booster ranges at the corners and crossings
@@ -49,6 +62,10 @@ op: netlists
 # shortest bench of each block at the crossings, outside CI
 crossings: netlists
 	tclsh flow/crossings.tcl
+
+# 30 fixed mismatch seeds on the drawn core, outside CI
+mismatch: netlists layout
+	tclsh flow/mismatch.tcl
 
 # datasheet plots from the last full signoff run
 plots:

@@ -47,3 +47,19 @@ Step bench with a 48 ns gap before P1
     for that long the open-loop amplifier ran to the rail and booster_p's output fell to 0 V, and
     its recovery made settling at ss, 105 C, 1.71 V take 44.2 ns. Fix: each stretched P2 ends 2 ns
     before the next P1, as a normal one does. The case stays as the row settling_hot.
+
+Booster layout too wide to place
+    The first booster script put every device of a booster in one PMOS row and one NMOS row
+    over a shared channel of metal2 tracks. The rows came out 175 um long against a 72 um
+    amplifier, and the channel's crossings gave thousands of spacing and enclosure errors in
+    Magic's full rules. Fix: two rows a booster, drawn the way ota_main is (sinks, first
+    cascodes and the common-mode sensor in the row next to the amplifier, the input pair, tail
+    and loads in the second), with the hold capacitors under them. Each booster is now about
+    32 by 46 um and clean in both decks.
+
+Load capacitor strap drawn upside down for one unit a side
+    The array script joins the Co top plates of each side with a strap from the first unit to
+    the last. With a single unit a side the strap ran the wrong way and the output tab landed
+    on a vss dummy, shorting outp and outn to vss. It was found by drawing every count from 1
+    to 10 a side against copies of the netlist. Fix: the strap handles a lone unit, and the
+    output tabs rise into the inner column, which always holds a load unit.
