@@ -1,18 +1,31 @@
 * Decabo core wire loads for the linear benches
 
 * The linear benches run the core on its schematic, which has no wiring. These lumped loads
-* stand in for it, estimated from the extraction of the drawn core.
-.subckt core_wires vss inp inn outp outn f1 f2 s1 s2 gn1 gn2 gp1 gp2
-cinp inp vss 30f
-cinn inn vss 30f
-coutp outp vss 80f
-coutn outn vss 80f
-cf1 f1 vss 15f
-cf2 f2 vss 15f
-cs1 s1 vss 10f
-cs2 s2 vss 10f
-cgn1 gn1 vss 10f
-cgn2 gn2 vss 10f
-cgp1 gp1 vss 10f
-cgp2 gp2 vss 10f
+* stand in for it, estimated from the extraction of the drawn core (signoff extract
+* signoff/core.toml core, 2026-12-25, ten Co units a side): each net's wiring capacitance to
+* ground and to the nets it does not couple to below, and the couplings that act as capacitors
+* of their own (bottom plates to top plates, input to input, output to output).
+.subckt core_wires vss inp inn outp outn csp csn cfp cfn f1 f2 s1 s2 gn1 gn2 gp1 gp2
+
+* Couplings across the array
+ccsp inp csp 51.4f
+ccfp inp cfp 50.9f
+ccsn inn csn 51.1f
+ccfn inn cfn 50.9f
+cin inp inn 14.1f
+cout outp outn 8.7f
+
+* Loads to ground
+cinp inp vss 43.9f
+cinn inn vss 44.0f
+coutp outp vss 250.5f
+coutn outn vss 258.4f
+cf1 f1 vss 269.5f
+cf2 f2 vss 263.7f
+cs1 s1 vss 114.1f
+cs2 s2 vss 111.6f
+cgn1 gn1 vss 53.7f
+cgn2 gn2 vss 53.2f
+cgp1 gp1 vss 66.0f
+cgp2 gp2 vss 65.4f
 .ends core_wires

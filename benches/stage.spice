@@ -29,7 +29,7 @@ vinn vinni 0 pwl(
 .options reltol=1e-5
 .save v(voutp) v(voutn) v(vinpi) v(vinni) v(p1e) v(p2) i(vsup) v(vsupi)
 + v(xdut.topp) v(xdut.topn) v(xdut.cmc)
-+ v(xdut.gn1) v(xdut.gn2) v(xdut.gp1) v(xdut.gp2)
++ v(xdut.xcore.gn1) v(xdut.xcore.gn2) v(xdut.xcore.gp1) v(xdut.xcore.gp2)
 
 .control
 set num_threads=1
@@ -55,9 +55,9 @@ let tcm = (v(xdut.topp) + v(xdut.topn))/2
 meas tran ocm_v find ocm at=1797.5n
 meas tran top_cm_v find tcm at=1797.5n
 meas tran cmc_v find v(xdut.cmc) at=1797.5n
-meas tran gn1_v find v(xdut.gn1) at=1797.5n
-meas tran gn2_v find v(xdut.gn2) at=1797.5n
-meas tran gp1_v find v(xdut.gp1) at=1797.5n
-meas tran gp2_v find v(xdut.gp2) at=1797.5n
+meas tran gn1_v find v(xdut.xcore.gn1) at=1797.5n
+meas tran gn2_v find v(xdut.xcore.gn2) at=1797.5n
+meas tran gp1_v find v(xdut.xcore.gp1) at=1797.5n
+meas tran gp2_v find v(xdut.xcore.gp2) at=1797.5n
 .endc
 .end

@@ -41,7 +41,7 @@ tied together, and each amplify phase starts from where P1 left the outputs.
 Performance
 -----------
 
-Figures from ``signoff run signoff/decabo.toml`` of 2026-12-25 (started 10:18 UTC), on the
+Figures from ``signoff run signoff/decabo.toml`` of 2026-12-25 (started 13:26 UTC), on the
 schematic with estimated wire loads. Corners: tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C, passives
 high), ff_hot (1.89 V, 105 C, passives low). The last two rows are the project's own, at ff_hot
 with the supply at 1.71 V.
@@ -56,80 +56,80 @@ with the supply at 1.71 V.
      - ff_hot
    * - settling of a 1.6 V step to 0.05% (ns)
      - at most 40
-     - 15.9
-     - 22.5
-     - 11.9
+     - 15.6
+     - 21.9
+     - 11.3
    * - SFDR, 1.09375 MHz, 1.6 Vpp, 64 samples (dB)
      - at least 66
-     - 80.2
+     - 80.9
      - 75.8
-     - 101.8
+     - 103.9
    * - lowest DC gain over +-0.8 V (dB)
      - at least 80
-     - 101.8
-     - 103.5
-     - 94.3
+     - 102.4
+     - 104.6
+     - 94.8
    * - phase margin, main loop (deg)
      - at least 60
-     - 85.2
-     - 86.1
-     - 83.8
+     - 84.0
+     - 84.7
+     - 82.5
    * - phase margin, booster_n and booster_p (deg)
      - at least 45
-     - 78.8, 71.6
-     - 78.5, 73.0
-     - 78.5, 70.3
+     - 79.7, 70.7
+     - 79.4, 72.3
+     - 79.6, 69.4
    * - phase margin, output common mode (deg)
      - at least 45
+     - 99.8
      - 96.9
-     - 94.0
-     - 101.2
+     - 105.1
    * - phase margin, booster_n and booster_p common mode (deg)
      - at least 45
-     - 54.3, 58.5
-     - 62.9, 59.3
-     - 49.5, 56.8
+     - 70.4, 59.1
+     - 73.7, 59.8
+     - 68.1, 57.4
    * - start-up from a 1 us supply ramp (us)
      - at most 5
-     - 1.70
-     - 2.00
-     - 1.40
+     - 1.80
+     - 2.30
+     - 1.50
    * - largest error of the staircase, offset removed (% of 1.6 V)
      - 0.05 at tt, 0.1 elsewhere
-     - 0.0081
-     - 0.0176
-     - 0.0119
+     - 0.0097
+     - 0.0127
+     - 0.0111
    * - input-referred offset, sigma of 30 seeds (mV)
      - at most 3
-     - 1.62
+     - 1.36
      -
      -
    * - dynamic range, estimate from .noise plus kT/C (dB)
      - at least 68
-     - 68.4
+     - 69.2
      -
      -
    * - power at 10 MS/s (mW)
      - at most 6
-     - 3.91
+     - 4.92
      -
      -
    * - DC gain at 1.71 V, ff, 105 C (dB)
      - at least 80
      -
      -
-     - 80.9
+     - 81.3
    * - SFDR at 1.71 V, ff, 105 C (dB)
      - at least 66
      -
      -
-     - 80.8
+     - 81.6
 
 The dynamic range is an estimate: ngspice has no periodic noise analysis and its devices make no
 noise in a transient, so the figure adds the .noise of the amplify state (1 kHz to 10 GHz,
-3.00e-8 V2 at the output at tt) to the kT/C of Cs and Cf carried to the output
-(2kT(Cs+Cf)/Cf^2, 1.66e-8 V2). Of the amplifier's part the sinks give 36%, the input pair 29%,
-the top sources 24% and the switches of the amplify state 3%, as the noise bench prints them.
+2.17e-8 V2 at the output at tt) to the kT/C of Cs and Cf carried to the output
+(2kT(Cs+Cf)/Cf^2, 1.66e-8 V2). Of the amplifier's part the sinks give 34%, the input pair 30%,
+the top sources 23% and the switches of the amplify state 3%, as the noise bench prints them.
 
 The real-number model and its two rows (SNDR at ss_cold and the model's SFDR against the
 transistors') are not built yet, nor is the layout of the core; settling and SFDR will be held on
@@ -141,7 +141,9 @@ the extracted core once it is drawn. signoff/pending lists both.
 
 .. image:: img/gain.png
 
-The plots are written by doc/plots.py from the sign-off run above (``make plots``).
+The plots are written by doc/plots.py from a sign-off run (``make plots``). They come from the
+run before the margin round in the verification notes and have not been redrawn since, because
+matplotlib was missing where that round ran.
 
 Blocks
 ------
@@ -153,10 +155,10 @@ Blocks
      - Content
      - Current at tt
    * - ota_main
-     - NMOS-input folded cascode: lvt input pair (120/0.4 um), pfet_01v8 top sources (360/0.5 um,
-       875 uA each), pfet_01v8_lvt cascodes, nfet_01v8 cascodes, sinks at L = 1 split into a fixed
+     - NMOS-input folded cascode: lvt input pair (173/0.4 um), pfet_01v8 top sources (490/0.5 um,
+       1.08 mA each), pfet_01v8_lvt cascodes, nfet_01v8 cascodes, sinks at L = 1 split into a fixed
        part on vbn and a part on cmc
-     - 1.75 mA
+     - 2.16 mA
    * - booster_n
      - PMOS-input folded cascode that senses the NMOS cascode sources (near 0.25 V) and drives
        their gates (near 1.0 V); its own common-mode feedback holds its outputs at vrefn; 0.15 pF
@@ -184,8 +186,8 @@ Blocks
        0.16 ns into the sampling gates
      - 0.03 mA each
    * - core
-     - ota_main, both boosters, Cs and Cf as four 250 fF MIM units a side, and Co of five units
-       (1.25 pF) a side, which sets the noise bandwidth of the amplify phase
+     - ota_main, both boosters, Cs and Cf as four 250 fF MIM units a side, and Co of ten units
+       (2.5 pF) a side, which sets the noise bandwidth of the amplify phase
      -
 
 Changes from the original technique
@@ -218,10 +220,10 @@ gain"). Carrying it to a 1.8 V supply on SKY130 changed the following.
 Integration notes
 -----------------
 
-- The stage has no output reset. By the end of P1 the outputs can stand 1.43 V differential away
+- The stage has no output reset. By the end of P1 the outputs can stand 1.39 V differential away
   from zero (worst of 30 mismatch seeds at ss_cold), and the next amplify phase recovers it inside
-  the settling figure above (25.4 ns at worst on those seeds).
+  the settling figure above (24.3 ns at worst on those seeds).
 - vcm must hold 0.9 V with 20 ohm of source impedance; the P1E gates and the CMFB refresh draw
   charge from it every period.
-- After the supply ramp, allow the start-up time above (2.0 us at ss_cold) before the samples are
+- After the supply ramp, allow the start-up time above (2.3 us at ss_cold) before the samples are
   valid.

@@ -48,6 +48,38 @@ Step bench with a 48 ns gap before P1
     its recovery made settling at ss, 105 C, 1.71 V take 44.2 ns. Fix: each stretched P2 ends 2 ns
     before the next P1, as a normal one does. The case stays as the row settling_hot.
 
+Stage bench probing the old hierarchy
+    Once the stage reached the amplifier through the drawn cell core, the stage bench still
+    saved and measured the booster outputs as v(xdut.gn1) and its siblings. Those nets now sit
+    inside xcore, so ngspice stopped with "no such vector" and the rows function_typical,
+    function and power gave no figure. Fix: the bench probes v(xdut.xcore.gn1) and the other
+    three booster outputs.
+
+Output common mode 6 mV low after the amplifier was scaled
+    When the tail and the top sources were widened for noise and speed, the sinks were first
+    scaled with the cascode branch current that the replica densities predicted. The top sources
+    again delivered less than their replica, so cmc had to sit 6 mV under vbn and the output
+    common mode followed. Fix: the fixed sinks M9 and M10 were trimmed in W to 85.6 um. With the
+    final sizes the output common mode sits 2 to 4 mV under vcm at tt, on the side that leaves the
+    top stack more room.
+
+booster_n outputs 14 mV high after its sense current doubled
+    The sense tails Mqt1 and Mqt2 were doubled to raise the pole at the diode node cm, and Md was
+    doubled with them (8.2 um). The common mode of gn1 and gn2 rose by 14 mV, because the current
+    ratio of Mu1 to Md is not their width ratio (3.1 against 3.8 in the first sizes), so the
+    balance of the loop moves with Md. The NMOS cascodes lost that much headroom and M8 kept only
+    30 mV at the low swing end at ff_hot. Fix: Md at 9 um, which returns gn1 to 1.009 V at tt and
+    M8 to 41 mV (42 mV before the round).
+
+Slow booster_p recovery with wider PMOS cascodes
+    M5 and M6 were first widened with their branch current, from 240 to 312 um. At ss, 105 C,
+    1.71 V with the passives low, M5 is 245 mV past BSIM's vdsat at the 1.3 V output, booster_p
+    pulls gp1 down to 0.6 V, and gp1 then settled with a time constant near 8 ns. The step took
+    30.1 ns there against 24.5 ns before the round. The cascode width sets this tail (19.8 ns at
+    200 um, 22.9 ns at 240 um, 40.8 ns at 380 um), while a smaller Cb on booster_p gained under
+    1 ns. Fix: M5 and M6 stay at 240 um, which keeps the gain at ff, 105 C, 1.71 V at 81.3 dB.
+    A narrower cascode would cost that gain.
+
 Booster layout too wide to place
     The first booster script put every device of a booster in one PMOS row and one NMOS row
     over a shared channel of metal2 tracks. The rows came out 175 um long against a 72 um

@@ -8,9 +8,9 @@ run that made it.
 Sign-off run
 ------------
 
-``signoff run signoff/decabo.toml`` of 2026-12-25, started 10:18 UTC, ended ``SIGNOFF OPEN``: 17 of 19
+``signoff run signoff/decabo.toml`` of 2026-12-25, started 13:26 UTC, ended ``SIGNOFF OPEN``: 18 of 20
 rows met at tt, ss_cold and ff_hot, the two model rows open (signoff/pending), the planted fault
-caught. It took 7 min 54 s on 8 cores (35.5 CPU minutes). The datasheet gives its figures.
+caught. It took 4 min 9 s on 8 cores (21 CPU minutes). The datasheet gives its figures.
 
 Operating point against the clocked stage
 -----------------------------------------
@@ -31,42 +31,42 @@ in V, from the sign-off run above.
      - ff_hot, stage
      - ff_hot, gain
    * - output common mode
-     - 0.9036
-     - 0.9040
-     - 0.9004
-     - 0.9011
-     - 0.9140
-     - 0.9139
+     - 0.8961
+     - 0.8979
+     - 0.8920
+     - 0.8936
+     - 0.9078
+     - 0.9087
    * - top-plate common mode
-     - 0.9027
-     - 0.9020
-     - 0.8980
-     - 0.9005
-     - 0.9126
-     - 0.9063
+     - 0.8992
+     - 0.8989
+     - 0.8941
+     - 0.8968
+     - 0.9098
+     - 0.9037
    * - cmc
-     - 0.7689
-     - 0.7689
-     - 0.7801
-     - 0.7800
-     - 0.7808
-     - 0.7814
+     - 0.7628
+     - 0.7628
+     - 0.7727
+     - 0.7725
+     - 0.7757
+     - 0.7763
    * - gn1, gn2
-     - 1.0110, 1.0229
-     - 1.0111, 1.0230
-     - 0.9705, 0.9801
-     - 0.9705, 0.9801
-     - 1.0774, 1.0957
-     - 1.0775, 1.0957
+     - 1.0091, 1.0210
+     - 1.0091, 1.0210
+     - 0.9770, 0.9867
+     - 0.9770, 0.9867
+     - 1.0722, 1.0906
+     - 1.0724, 1.0905
    * - gp1, gp2
-     - 0.9798, 1.0534
-     - 0.9798, 1.0534
-     - 0.7769, 0.8415
-     - 0.7769, 0.8415
-     - 1.1375, 1.2308
-     - 1.1378, 1.2305
+     - 0.9794, 1.0524
+     - 0.9793, 1.0524
+     - 0.7769, 0.8407
+     - 0.7768, 0.8407
+     - 1.1371, 1.2290
+     - 1.1372, 1.2289
 
-Every node agrees within 5 mV except the top-plate common mode at ff_hot, 6.4 mV apart. The
+Every node agrees within 5 mV except the top-plate common mode at ff_hot, 6.1 mV apart. The
 linear bench places it halfway between the output and vcm through the twins, within 0.7 mV of
 that ideal, so leakage is not the cause. In the clocked stage the P1E gates inject common-mode
 charge onto the top plates as they open, which the linear bench cannot carry. The difference is
@@ -77,7 +77,8 @@ Stack headroom
 --------------
 
 ``make op`` runs the headroom bench, which prints vds - vdsat of every stack device at both swing
-ends (design review R4, R5). Margins in mV from its runs of 2026-12-25 at each corner. The p half (M3,
+ends (design review R4, R5). Margins in mV from its runs of 2026-12-25 at each corner, on the sizes
+of the margin round below. The p half (M3,
 M5, M7, M9, M11) sits on voutp, so "high" is voutp at 1.3 V; the n half mirrors it. vdsat is
 BSIM's, which in moderate inversion asks for more than a device needs to stay in saturation.
 
@@ -92,47 +93,47 @@ BSIM's, which in moderate inversion asks for more than a device needs to stay in
      - low, ss_cold
      - low, ff_hot
    * - M3 top source
-     - 93
-     - 72
-     - 124
-     - 93
-     - 72
-     - 124
+     - 77
+     - 62
+     - 101
+     - 77
+     - 62
+     - 101
    * - M5 PMOS cascode
-     - 54
-     - 85
-     - -39
-     - 904
-     - 922
-     - 832
+     - 62
+     - 94
+     - -33
+     - 913
+     - 934
+     - 839
    * - M7 NMOS cascode
-     - 961
-     - 1051
-     - 852
-     - 156
-     - 248
-     - 42
+     - 956
+     - 1037
+     - 851
+     - 151
+     - 234
+     - 41
    * - M9 fixed sink
-     - 66
-     - 55
-     - 71
-     - 66
-     - 55
-     - 71
+     - 67
+     - 62
+     - 69
+     - 67
+     - 62
+     - 69
    * - M11 cmc sink
-     - 63
-     - 54
-     - 60
-     - 63
-     - 54
-     - 60
+     - 68
+     - 66
+     - 62
+     - 68
+     - 66
+     - 62
    * - Mt tail
-     - 100
-     - 110
-     - 67
-     - 100
-     - 110
-     - 67
+     - 102
+     - 111
+     - 70
+     - 102
+     - 111
+     - 70
    * - booster_n, least margin
      - 67
      - 53
@@ -148,16 +149,16 @@ BSIM's, which in moderate inversion asks for more than a device needs to stay in
      - 66
      - 97
 
-M5 is the one device past BSIM's vdsat, by 39 mV at ff_hot with voutp at 1.3 V. The gain there
-is still 94.3 dB. The booster outputs stay well inside their ranges: booster_n's output cascodes
-keep at least 283 mV and booster_p's at least 148 mV, with booster_p's outputs between 0.78 V
+M5 is the one device past BSIM's vdsat, by 33 mV at ff_hot with voutp at 1.3 V. The gain there
+is still 94.8 dB. The booster outputs stay well inside their ranges: booster_n's output cascodes
+keep at least 288 mV and booster_p's at least 148 mV, with booster_p's outputs between 0.78 V
 (ss_cold) and 1.23 V (ff_hot).
 
 Crossings
 ---------
 
 ``make crossings`` runs the shortest bench of each block once at each crossing of the ranges,
-outside CI, from flow/crossings.toml. Figures from its run of 2026-12-25, started 10:18 UTC.
+outside CI, from flow/crossings.toml. Figures from its run of 2026-12-25, started 13:31 UTC.
 
 .. list-table::
    :header-rows: 1
@@ -170,39 +171,39 @@ outside CI, from flow/crossings.toml. Figures from its run of 2026-12-25, starte
      - Start-up (us)
      - Bias reference (uA)
    * - ss, 105 C, 1.71 V
-     - 89.8
-     - 57.0 (booster_n common mode)
+     - 90.5
+     - 59.3 (booster_p common mode)
      - 69, 37
-     - 20.9
-     - 1.70
+     - 19.2
+     - 1.90
      - 10.45
    * - ff, -40 C, 1.89 V
-     - 105.2
-     - 52.8 (booster_n common mode)
+     - 106.0
+     - 58.1 (booster_p common mode)
      - 28, 16
-     - 12.9
-     - 1.60
+     - 13.0
+     - 1.70
      - 10.48
    * - ff, 105 C, 1.71 V
-     - 80.9
-     - 53.4 (booster_n common mode)
+     - 81.3
+     - 58.6 (booster_p common mode)
      - 47, 26
-     - 17.8
-     - 1.80
+     - 15.5
+     - 1.90
      - 14.66
    * - ff, passives high, 105 C, 1.89 V
-     - 99.3
-     - 54.4 (booster_n common mode)
+     - 100.1
+     - 61.1 (booster_p common mode)
      - 29, 13
-     - 19.2
-     - 1.50
+     - 18.7
+     - 1.60
      - 9.91
    * - ss, passives low, -40 C, 1.71 V
-     - 100.5
-     - 55.7 (booster_p common mode)
+     - 100.9
+     - 56.5 (booster_p common mode)
      - 92, 66
-     - 14.3
-     - 2.20
+     - 13.7
+     - 2.30
      - 11.17
 
 The clock buffer kept its edges within 0.02 ns of each other and under 0.16 ns at every crossing,
@@ -214,8 +215,8 @@ Two findings came from these runs.
   the amplifier ran to the rail, booster_p saturated, and settling at ss, 105 C, 1.71 V took
   44.2 ns. The stretched P2 now ends 2 ns before P1, as a normal one does, and the case stays as
   the row settling_hot (20.9 ns).
-- At ff, 105 C, 1.71 V, M5 is 244 mV past BSIM's vdsat at the high swing end (second review case
-  S1). The gain there is 80.9 dB, against 99.7 dB at zero output, and SFDR 80.8 dB. Widening M5
+- At ff, 105 C, 1.71 V, M5 is 231 mV past BSIM's vdsat at the high swing end (second review case
+  S1). The gain there is 81.3 dB and SFDR 81.6 dB. Widening M5
   by half gained 0.06 dB, and shifting 0.08 V of the top stack from M3 to M5 lost 1.7 dB, so the
   sizes stay. Both figures are kept as the rows dc_gain_low_supply and sfdr_low_supply.
 
@@ -224,24 +225,24 @@ Offset seeds at ss_cold
 
 The step bench ran at ss_cold on the same 30 fixed mismatch seeds as the offset row (design
 review R2), ``signoff sim signoff/decabo.toml step --corner ss_cold --samples 30`` of
-2026-12-25. Settling ranged from 21.9 to 25.4 ns. The output at the P2 edge, after the
-open-loop drift of P1, reached 1.43 V differential at worst.
+2026-12-25. Settling ranged from 21.0 to 24.3 ns. The output at the P2 edge, after the
+open-loop drift of P1, reached 1.39 V differential at worst.
 
 Numerical floor
 ---------------
 
 The sine and step benches were run once on an ideal stage (benches/floor: ideal switches, the same
-caps, a one-pole 5.2 mS amplifier), by ``signoff sim`` of the floor_sine and floor_step benches at
-tt on 2026-12-25. SFDR was 118.8 dB, 38 dB
-under the worst transistor figure. The step settled in 9.13 ns, against 9.2 ns for the one-pole
-time constant of that network (beta 0.444, 2.8 pF load) to 0.05%.
+caps, a one-pole 8.5 mS amplifier), by ``signoff sim`` of the floor_sine and floor_step benches at
+tt on 2026-12-25. SFDR was 118.8 dB, 43 dB beyond the worst transistor figure (75.8 dB at
+ss_cold). The step settled in 8.49 ns, against 8.56 ns for the one-pole time constant of that
+network (beta 0.426, 4.07 pF load) to 0.05%.
 
 Start from zero
 ---------------
 
 The clocked benches start inside P1 with cmc set near its settled level. The start-up bench starts
-every node from zero. In the sign-off run at tt it settles to 0.799998 V for +0.4 V of input,
-and the stage bench gives 0.799999 V for the same level (its last sample) from its near-converged
+every node from zero. In the sign-off run at tt it settles to 0.799995 V for +0.4 V of input,
+and the stage bench gives 0.799995 V for the same level (its last sample) from its near-converged
 start.
 
 Sampling gates
@@ -250,3 +251,161 @@ Sampling gates
 The plan asked for under 100 ohm and under 20 ohm of change over 0.7 to 1.1 V at ss_cold. The lvt
 transmission gate (80 um n, 160 um p) gives 92 ohm and 66 ohm of change there. The change budget
 is not met; it was set for SFDR, which is 75.8 dB at ss_cold against the 66 dB row.
+
+Margin round before drawing
+---------------------------
+
+Before the core is drawn, one sizing round bought margin on the dynamic range and on the common-mode
+loop of booster_n. No device changed its name, connections or finger count, so the layout takes
+the new width per finger from the netlists. Co went from 5 to 10 units a side (2.5 pF), which
+lowers the amplifier's noise at the output because that noise falls with the load. The amplifier's
+currents went up so that settling keeps pace with the larger load. The tail grew more than the top
+sources, so the cascode branches and sinks grew less than the input pair and the noise factor fell
+too. In booster_n the sense tails were doubled and the diode Md widened, which moves the pole at
+its node cm away from the common-mode crossover.
+
+Widths in um. L and nf are unchanged, and currents are at tt, per device.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - L, nf
+     - W before
+     - W after
+     - Current before (uA)
+     - Current after (uA)
+   * - M1, M2 input pair
+     - 0.4, 24
+     - 120
+     - 173
+     - 344
+     - 498
+   * - Mt tail
+     - 1, 16
+     - 160
+     - 231
+     - 687
+     - 997
+   * - M3, M4 top sources
+     - 0.5, 36
+     - 360
+     - 490
+     - 810
+     - 1081
+   * - M5, M6 PMOS cascodes
+     - 0.35, 24
+     - 240
+     - 240
+     - 466
+     - 583
+   * - M7, M8 NMOS cascodes
+     - 0.35, 10
+     - 100
+     - 130
+     - 466
+     - 583
+   * - M9, M10 fixed sinks
+     - 1, 8
+     - 68
+     - 85.6
+     - 288
+     - 364
+   * - M11, M12 cmc sinks
+     - 1, 4
+     - 40
+     - 52.2
+     - 178
+     - 219
+   * - booster_n Mqt1, Mqt2 sense tails
+     - 1, 1
+     - 2.3
+     - 4.6
+     - 9.1
+     - 18.8
+   * - booster_n Md diode
+     - 0.5, 1
+     - 4.1
+     - 9
+     - 11.5
+     - 22.9
+
+The figures before are from ``signoff sim signoff/decabo.toml BENCH --corner CORNER`` of each bench
+on the unchanged sources, and the figures after from ``signoff run signoff/decabo.toml`` of
+2026-12-25 (13:26 UTC) and ``make crossings`` of the same day (13:31 UTC), all on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Where
+     - Before
+     - After
+     - Limit
+     - Aim
+   * - dynamic range, estimate (dB)
+     - tt
+     - 68.37
+     - 69.22
+     - at least 68
+     - at least 69.0
+   * - amplifier noise at the output (V2)
+     - tt
+     - 3.00e-8
+     - 2.17e-8
+     -
+     -
+   * - booster_n common-mode phase margin (deg)
+     - ff_hot
+     - 49.5
+     - 68.1
+     - at least 45
+     - at least 50
+   * - booster_n common-mode phase margin (deg)
+     - ff, -40 C, 1.89 V
+     - 52.8
+     - 69.4
+     - at least 45
+     - at least 50
+   * - DC gain at 1.71 V (dB)
+     - ff_hot
+     - 80.88
+     - 81.27
+     - at least 80
+     - stays met
+   * - settling to 0.05% (ns)
+     - ss_cold
+     - 21.92
+     - 21.86
+     - at most 20 (stretch)
+     - met, with 1 mW of power margin
+   * - power (mW)
+     - tt
+     - 3.91
+     - 4.92
+     - at most 6
+     - at most 5
+
+The common-mode margin of booster_n is now at least 68.1 degrees at every corner and crossing, and
+the least margin of all the loops is booster_p's common mode, 56.5 degrees at ss with the passives
+low. Every other row stays met. The offset sigma fell from 1.63 to 1.36 mV with the larger input
+pair, and start-up takes at most 2.3 us. An earlier sign-off run of the same day, made
+before the wire loads left the leaf cells, gave 22.5 ns at ss_cold. The sinks give 34% of the amplifier noise, the input
+pair 30% and the top sources 23%.
+
+Two other steps were tried and dropped. In the intermediate sizing, a tail of 208 um instead of
+220 um gave 69.16 dB and 23.6 ns at ss_cold, against 69.24 dB and 22.7 ns. Cb of booster_p at
+0.2 pF instead of 0.25 pF gave 21.93 ns against 21.86 ns and cost 2 degrees of its common-mode
+margin.
+
+The settling aim is missed. The best figure within 1 mW of the power limit is 21.9 ns at ss_cold,
+at 4.92 mW. Slewing takes about 12 ns of it. The outputs end P1 0.15 V beyond the last sample and
+move another 0.25 V while the amplifier runs open loop between the fall of p1 and the rise of p2,
+so the amplify phase starts 2.0 V from its target rather than 1.6 V. Both the slewing and the
+linear tail scale with the load over the current, and Co was doubled for the noise aim. An
+intermediate sizing at 4.77 mW settled in 22.7 ns. Extrapolated, 20 ns needs about 5.3 mW, which
+leaves 0.7 mW of margin.
+
+The combination of ss transistors, low passives, 1.71 V and 105 C is reached by ``make
+crossings`` through the row settling_hot. Settling there takes 22.9 ns, against 24.5 ns before
+the round (see the design failures for the wider cascodes tried first).

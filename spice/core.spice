@@ -35,16 +35,26 @@ xcfn2 inn cfn sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
 xcfn3 inn cfn sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
 xcfn4 inn cfn sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
 
-* Co, 5 units a side
+* Co, 10 units (2.5 pF) a side
 * It sets the amplify-phase noise bandwidth, so the kT/C-like amplifier noise stays under budget.
 xcop1 outp vss sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
 xcop2 outp vss sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
 xcop3 outp vss sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
 xcop4 outp vss sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
 xcop5 outp vss sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
+xcop6 outp vss sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
+xcop7 outp vss sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
+xcop8 outp vss sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
+xcop9 outp vss sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
+xcop10 outp vss sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
 xcon1 outn vss sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
 xcon2 outn vss sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
 xcon3 outn vss sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
 xcon4 outn vss sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
 xcon5 outn vss sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
+xcon6 outn vss sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
+xcon7 outn vss sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
+xcon8 outn vss sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
+xcon9 outn vss sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
+xcon10 outn vss sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
 .ends core_array

@@ -87,26 +87,26 @@ def ota_main():
              ('ipin', 'vbn'), ('ipin', 'gn1'), ('ipin', 'gn2'), ('ipin', 'gp1'),
              ('ipin', 'gp2'), ('opin', 's1'), ('opin', 's2'), ('opin', 'f1'), ('opin', 'f2')])
     left, mid1, mid2, right = 0, 440, 880, 1320
-    sh.fet('p', 'M3', left, -400, 'f1', 'vbp', 'vdd', 'vdd', 360, 0.5, 36,
+    sh.fet('p', 'M3', left, -400, 'f1', 'vbp', 'vdd', 'vdd', 490, 0.5, 36,
            "875 uA, wide for low Vdsat so outp can\nswing high at fast, hot, low supply")
-    sh.fet('p', 'M4', right, -400, 'f2', 'vbp', 'vdd', 'vdd', 360, 0.5, 36, "matched to M3")
+    sh.fet('p', 'M4', right, -400, 'f2', 'vbp', 'vdd', 'vdd', 490, 0.5, 36, "matched to M3")
     sh.fet('pl', 'M5', left, -160, 'outp', 'gp1', 'f1', 'vdd', 240, 0.35, 24,
-           "lvt so the booster_p output stays in\nits range at ss_cold, wide for headroom")
+           "lvt so the booster_p output stays in\nits range at ss_cold. Not widened: in triode\n(ss, 105 C, low passives) a larger gate\nslows the recovery of booster_p")
     sh.fet('pl', 'M6', right, -160, 'outn', 'gp2', 'f2', 'vdd', 240, 0.35, 24, "matched to M5")
-    sh.fet('nl', 'M1', mid1, -160, 'f1', 'inp', 'tail', 'vss', 120, 0.4, 24,
+    sh.fet('nl', 'M1', mid1, -160, 'f1', 'inp', 'tail', 'vss', 173, 0.4, 24,
            "lvt keeps the tail saturated at 0.9 V input\ncommon mode at ss_cold. gm/Id near 17 for\nnoise and GBW, 48 um2 for offset")
-    sh.fet('nl', 'M2', mid2, -160, 'f2', 'inn', 'tail', 'vss', 120, 0.4, 24, "matched to M1")
-    sh.fet('n', 'Mt', (mid1 + mid2) / 2, 80, 'tail', 'vbn', 'vss', 'vss', 160, 1, 16,
+    sh.fet('nl', 'M2', mid2, -160, 'f2', 'inn', 'tail', 'vss', 173, 0.4, 24, "matched to M1")
+    sh.fet('n', 'Mt', (mid1 + mid2) / 2, 80, 'tail', 'vbn', 'vss', 'vss', 231, 1, 16,
            "700 uA, long L for flicker\nand matching with the sinks")
-    sh.fet('n', 'M7', left, 80, 'outp', 'gn1', 's1', 'vss', 100, 0.35, 10,
+    sh.fet('n', 'M7', left, 80, 'outp', 'gn1', 's1', 'vss', 130, 0.35, 10,
            "525 uA, gate near 1.0 V from booster_n")
-    sh.fet('n', 'M8', right, 80, 'outn', 'gn2', 's2', 'vss', 100, 0.35, 10, "matched to M7")
-    sh.fet('n', 'M9', left, 320, 's1', 'vbn', 'vss', 'vss', 68, 1, 8,
+    sh.fet('n', 'M8', right, 80, 'outn', 'gn2', 's2', 'vss', 130, 0.35, 10, "matched to M7")
+    sh.fet('n', 'M9', left, 320, 's1', 'vbn', 'vss', 'vss', 85.6, 1, 8,
            "300 uA fixed, trimmed so that cmc sits near vbn\nat tt. L=1 cuts the flicker that dominated\nthe noise at L=0.5")
-    sh.fet('n', 'M10', right, 320, 's2', 'vbn', 'vss', 'vss', 68, 1, 8, "matched to M9")
-    sh.fet('n', 'M11', left, 560, 's1', 'cmc', 'vss', 'vss', 40, 1, 4,
+    sh.fet('n', 'M10', right, 320, 's2', 'vbn', 'vss', 'vss', 85.6, 1, 8, "matched to M9")
+    sh.fet('n', 'M11', left, 560, 's1', 'cmc', 'vss', 'vss', 52.2, 1, 4,
            "175 uA set by the common-mode\nfeedback, L=1 as for M9")
-    sh.fet('n', 'M12', right, 560, 's2', 'cmc', 'vss', 'vss', 40, 1, 4, "matched to M11")
+    sh.fet('n', 'M12', right, 560, 's2', 'cmc', 'vss', 'vss', 52.2, 1, 4, "matched to M11")
     sh.write('ota_main.sch')
 
 
@@ -138,16 +138,16 @@ def booster_n():
     sh.fet('p', 'Mu1', 880, -440, 'b1', 'cm', 'vdd', 'vdd', 15.4, 0.5, 2,
            "top source, mirrors Md")
     sh.fet('p', 'Mu2', 1320, -440, 'b2', 'cm', 'vdd', 'vdd', 15.4, 0.5, 2, "matched to Mu1")
-    sh.fet('p', 'Md', 1760, -440, 'cm', 'cm', 'vdd', 'vdd', 4.1, 0.5, 1,
+    sh.fet('p', 'Md', 1760, -440, 'cm', 'cm', 'vdd', 'vdd', 9, 0.5, 1,
            "takes the reference sides of both pairs,\nso a rising common mode lowers the top current")
     sh.fet('nl', 'Mq1', 880, 40, 'vdd', 'sen1', 'ct1', 'vss', 2, 0.5, 1,
            "common-mode sense pair, holds\nthe output common mode at vref")
     sh.fet('nl', 'Mq2', 1320, 40, 'cm', 'vref', 'ct1', 'vss', 2, 0.5, 1, "matched to Mq1")
     sh.fet('nl', 'Mq3', 1760, 40, 'vdd', 'sen2', 'ct2', 'vss', 2, 0.5, 1, "matched to Mq1")
     sh.fet('nl', 'Mq4', 2200, 40, 'cm', 'vref', 'ct2', 'vss', 2, 0.5, 1, "matched to Mq1")
-    sh.fet('n', 'Mqt1', 1100, 280, 'ct1', 'vbn', 'vss', 'vss', 2.3, 1, 1,
+    sh.fet('n', 'Mqt1', 1100, 280, 'ct1', 'vbn', 'vss', 'vss', 4.6, 1, 1,
            "10 uA for each sense pair")
-    sh.fet('n', 'Mqt2', 1980, 280, 'ct2', 'vbn', 'vss', 'vss', 2.3, 1, 1, "matched to Mqt1")
+    sh.fet('n', 'Mqt2', 1980, 280, 'ct2', 'vbn', 'vss', 'vss', 4.6, 1, 1, "matched to Mqt1")
     sh.mim('Cb1', 2640, -440, 'gn1', 'vss', 8.66,
            "0.15 pF, puts the booster unity-gain\nfrequency at 2 to 3 times the main loop")
     sh.mim('Cb2', 3080, -440, 'gn2', 'vss', 8.66, "matched to Cb1")

@@ -1,7 +1,7 @@
 * Ideal stage for the numerical floor
 
 * The same caps and clocks as the stage, with ideal switches and a one-pole amplifier of
-* 5.2 mS and 100 dB, so that whatever the spectrum or settling benches see beyond a
+* 8.5 mS and 100 dB, so that whatever the spectrum or settling benches see beyond a
 * first-order response comes from the simulator and the measurement.
 .subckt stage_ideal vdd vss vinp vinn voutp voutn vcm p1 p1e p2
 
@@ -24,14 +24,14 @@ ccsp topp csp 1p
 ccfp topp cfp 1p
 ccsn topn csn 1p
 ccfn topn cfn 1p
-ccop voutp vss 1.25p
-ccon voutn vss 1.25p
+ccop voutp vss 2.5p
+ccon voutn vss 2.5p
 
 * one-pole amplifier, topp inverting for voutp, output common mode held at vcm
-gop voutp vcm topp topn 2.6m
-gon voutn vcm topn topp 2.6m
-rop voutp vcm 38.5meg
-ron voutn vcm 38.5meg
-cinp topp vss 0.25p
-cinn topn vss 0.25p
+gop voutp vcm topp topn 4.25m
+gon voutn vcm topn topp 4.25m
+rop voutp vcm 23.5meg
+ron voutn vcm 23.5meg
+cinp topp vss 0.35p
+cinn topn vss 0.35p
 .ends stage_ideal
