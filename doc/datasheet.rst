@@ -41,10 +41,11 @@ tied together, and each amplify phase starts from where P1 left the outputs.
 Performance
 -----------
 
-Figures from ``signoff run signoff/decabo.toml`` of 2026-12-25 (started 13:26 UTC), on the
-schematic with estimated wire loads. Corners: tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C, passives
-high), ff_hot (1.89 V, 105 C, passives low). The last two rows are the project's own, at ff_hot
-with the supply at 1.71 V.
+Figures from ``signoff run signoff/decabo.toml`` of 2026-12-25 (started 14:42 UTC). Rows marked
+extracted core ran the core extracted from its layout and the rest of the stage on its schematic.
+The other rows ran the linear benches on the schematic with the wire loads of the extraction.
+Corners: tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C, passives high), ff_hot (1.89 V, 105 C,
+passives low). The last three rows are the project's own, at crossings of the ranges.
 
 .. list-table::
    :header-rows: 1
@@ -54,16 +55,16 @@ with the supply at 1.71 V.
      - tt
      - ss_cold
      - ff_hot
-   * - settling of a 1.6 V step to 0.05% (ns)
-     - at most 40
-     - 15.6
-     - 21.9
-     - 11.3
-   * - SFDR, 1.09375 MHz, 1.6 Vpp, 64 samples (dB)
-     - at least 66
-     - 80.9
-     - 75.8
-     - 103.9
+   * - settling of a 1.6 V step to 0.05% (ns), extracted core
+     - at most 40 (20 stretch)
+     - 16.9
+     - 23.4
+     - 12.5
+   * - SFDR, 1.09375 MHz, 1.6 Vpp, 64 samples (dB), extracted core
+     - at least 66 (72 stretch)
+     - 83.8
+     - 74.8
+     - 108.3
    * - lowest DC gain over +-0.8 V (dB)
      - at least 80
      - 102.4
@@ -71,35 +72,35 @@ with the supply at 1.71 V.
      - 94.8
    * - phase margin, main loop (deg)
      - at least 60
-     - 84.0
-     - 84.7
-     - 82.5
+     - 83.5
+     - 84.3
+     - 82.0
    * - phase margin, booster_n and booster_p (deg)
      - at least 45
-     - 79.7, 70.7
-     - 79.4, 72.3
-     - 79.6, 69.4
+     - 80.0, 69.9
+     - 79.7, 71.8
+     - 80.0, 68.2
    * - phase margin, output common mode (deg)
      - at least 45
-     - 99.8
-     - 96.9
-     - 105.1
+     - 99.7
+     - 96.8
+     - 104.9
    * - phase margin, booster_n and booster_p common mode (deg)
      - at least 45
-     - 70.4, 59.1
-     - 73.7, 59.8
-     - 68.1, 57.4
-   * - start-up from a 1 us supply ramp (us)
+     - 72.3, 61.3
+     - 75.3, 61.9
+     - 70.2, 59.7
+   * - start-up from a 1 us supply ramp (us), extracted core
      - at most 5
-     - 1.80
-     - 2.30
-     - 1.50
-   * - largest error of the staircase, offset removed (% of 1.6 V)
+     - 1.90
+     - 2.60
+     - 1.70
+   * - largest error of the staircase, offset removed (% of 1.6 V), extracted core
      - 0.05 at tt, 0.1 elsewhere
-     - 0.0097
-     - 0.0127
-     - 0.0111
-   * - input-referred offset, sigma of 30 seeds (mV)
+     - 0.0075
+     - 0.0068
+     - 0.0102
+   * - input-referred offset, sigma of 30 seeds (mV), extracted core
      - at most 3
      - 1.36
      -
@@ -109,9 +110,9 @@ with the supply at 1.71 V.
      - 69.2
      -
      -
-   * - power at 10 MS/s (mW)
+   * - power at 10 MS/s (mW), extracted core
      - at most 6
-     - 4.92
+     - 4.94
      -
      -
    * - DC gain at 1.71 V, ff, 105 C (dB)
@@ -119,21 +120,27 @@ with the supply at 1.71 V.
      -
      -
      - 81.3
-   * - SFDR at 1.71 V, ff, 105 C (dB)
+   * - SFDR at 1.71 V, ff, 105 C (dB), extracted core
      - at least 66
      -
      -
-     - 81.6
+     - 83.4
+   * - settling at 105 C, ss, 1.71 V (ns), extracted core
+     - at most 40
+     -
+     - 20.7
+     -
 
 The dynamic range is an estimate: ngspice has no periodic noise analysis and its devices make no
 noise in a transient, so the figure adds the .noise of the amplify state (1 kHz to 10 GHz,
-2.17e-8 V2 at the output at tt) to the kT/C of Cs and Cf carried to the output
-(2kT(Cs+Cf)/Cf^2, 1.66e-8 V2). Of the amplifier's part the sinks give 34%, the input pair 30%,
-the top sources 23% and the switches of the amplify state 3%, as the noise bench prints them.
+2.18e-8 V2 at the output at tt, with the extraction's wire loads) to the kT/C of Cs and Cf
+carried to the output (2kT(Cs+Cf)/Cf^2, 1.66e-8 V2). Of the amplifier's part the sinks give 33%,
+the input pair 29%, the top sources 23% and the switches of the amplify state 3%, as the noise
+bench prints them.
 
 The real-number model and its two rows (SNDR at ss_cold and the model's SFDR against the
-transistors') are not built yet, nor is the layout of the core; settling and SFDR will be held on
-the extracted core once it is drawn. signoff/pending lists both.
+transistors') are not built yet, and the stretch row settling_fast is missed (23.4 ns at ss_cold
+against 20). signoff/pending lists them.
 
 .. image:: img/settling.png
 
@@ -141,9 +148,8 @@ the extracted core once it is drawn. signoff/pending lists both.
 
 .. image:: img/gain.png
 
-The plots are written by doc/plots.py from a sign-off run (``make plots``). They come from the
-run before the margin round in the verification notes and have not been redrawn since, because
-matplotlib was missing where that round ran.
+The plots are written by doc/plots.py from the sign-off run above (``make plots``), with the
+core extracted.
 
 Blocks
 ------
@@ -190,6 +196,45 @@ Blocks
        (2.5 pF) a side, which sets the noise bandwidth of the amplify phase
      -
 
+Layout
+------
+
+The core (ota_main, both boosters and the capacitor array) is drawn by layout/core.tcl in Magic
+from the kit's device generators. ``make layout`` writes build/layout/core.gds and prints the
+drawn width of every device against its netlist, stopping on a difference over 1%. It is 190 by
+219 um. The rest of the stage (bias, clock buffers, gates and CMFB) is not drawn, and its benches
+run it on the schematic.
+
+.. image:: img/core_layout.png
+
+The amplifier sits in the middle with booster_p above it and booster_n below, each booster beside
+the cascodes it drives. The input pair is a cross-quad, ABBA over BAAB, with dummies at the row
+ends. The top sources and the sinks are interdigitated pairs with dummies, and the PMOS rows share
+one n-well at vdd. Every block has its own tap ring. The 16 Cs and Cf units form a 4 by 4
+common-centroid array inside a ring of dummy units, and the 20 Co units sit under it. Supplies and
+biases run on spines at the left edge. The array's bottom plates and vss leave at the top edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Core port
+     - Edge
+     - Layer
+   * - vdd, vss
+     - left spines
+     - metal4
+   * - cmc, vbp, vbn, vcn, vcp, vrefn, vrefp
+     - left spines
+     - metal3
+   * - inp, inn, outp, outn
+     - columns between the amplifier and the array
+     - metal3
+   * - csp, csn, cfp, cfn
+     - top
+     - metal2
+
+The picture is drawn from the GDS by doc/layout_image.py (``make layout-image``).
+
 Changes from the original technique
 -----------------------------------
 
@@ -220,9 +265,9 @@ gain"). Carrying it to a 1.8 V supply on SKY130 changed the following.
 Integration notes
 -----------------
 
-- The stage has no output reset. By the end of P1 the outputs can stand 1.39 V differential away
-  from zero (worst of 30 mismatch seeds at ss_cold), and the next amplify phase recovers it inside
-  the settling figure above (24.3 ns at worst on those seeds).
+- The stage has no output reset. By the end of P1 the outputs can stand 1.45 V differential away
+  from zero (worst of 30 mismatch seeds at ss_cold, core extracted), and the next amplify phase
+  recovers it within 25.7 ns at worst on those seeds.
 - vcm must hold 0.9 V with 20 ohm of source impedance; the P1E gates and the CMFB refresh draw
   charge from it every period.
 - After the supply ramp, allow the start-up time above (2.3 us at ss_cold) before the samples are

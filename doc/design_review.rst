@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before circuit work by reviewers who had only the specification, the
 plan and the locked limits. They worked concrete cases by hand and ran no simulation. A second
-review of the plan added case S1. Each row gives the failing case, its severity, what the design
+review of the plan added case S1, a review of its layout section added R12, and a reading of the
+first cut's netlists, benches and sign-off logs added D1 to D4. Each row gives the failing case, its severity, what the design
 does about it and the run that covers it. Runs named here are ``make sim`` or ``signoff run`` on
 the schematic unless the row says otherwise.
 
@@ -25,15 +26,16 @@ the schematic unless the row says otherwise.
        mode plus vbn minus vcm (benches/board_linear.spice). Each linear bench prints its
        operating point; the stage bench prints the same nodes at the end of its last P2.
      - gain and stage benches at every corner (doc/verification.rst). Every node agrees within
-       5 mV but the top-plate common mode at ff_hot (6.4 mV), which stays in signoff/pending.
+       5 mV but the top-plate common mode at ff_hot (6.1 mV), which stays in signoff/pending.
    * - R2
      - During P1 the amplifier runs open loop. The bottom-plate jump kicks the top plates,
        and the outputs integrate the kick and the offset towards a rail before P2.
      - Degrades settling margin.
      - P1E gates tie both top plates to vcm and to each other (10/20 um lvt gates, so the
        kick dies in about 1 ns). Settling is measured from the drifted start.
-     - step bench prints vd_edge_up_v and vd_edge_down_v. It ran at ss_cold on all 30 offset
-       seeds outside CI: 25.4 ns at worst (doc/verification.rst).
+     - step bench prints vd_edge_up_v and vd_edge_down_v. ``make mismatch`` runs it at ss_cold
+       on the 30 offset seeds with the core extracted, outside CI: 25.7 ns and 1.45 V at the
+       P2 edge at worst (doc/verification.rst).
    * - R3
      - The headroom budget forces a noise factor near 4.3, so the estimate lands at 68 dB.
      - Blocks dynamic_range.
@@ -80,3 +82,44 @@ the schematic unless the row says otherwise.
        80.8 dB. Wider M5 and a higher folding node did not help (doc/verification.rst), so
        the sizes stay and both figures became rows.
      - rows dc_gain_low_supply and sfdr_low_supply, at ff_hot with the supply at 1.71 V.
+   * - R12
+     - The kit's Magic generators take the width of one finger, while the netlists give the
+       total W (M1 has W = 120 and nf = 24 in the first cut). A script that passes W on draws
+       every device nf times too wide. A generator's own guard ring on each piece would also
+       keep the cross-quad pieces apart.
+     - Blocks lvs and every row on the extracted core.
+     - Each block script reads W, L and nf from the netlist, passes W/nf with guard 0 inside
+       its own tap rings, and prints drawn against netlist width for every device, stopping
+       on a difference over 1%. The input pair is a cross-quad of four pieces a device, ABBA
+       over BAAB.
+     - ``make layout`` (largest difference 0.023%, M1 and M2) and the lvs check of
+       signoff/core.toml (89 devices and 17 ports match).
+   * - D1
+     - The clocked stage reached the amplifier only through core_open, so a layout of the
+       cell core would have left every clocked bench on the schematic.
+     - Blocks settling and sfdr on the extracted core.
+     - The stage instantiates stage_ring and the drawn cell core. core_open, with its loops
+       brought out, stays for the linear benches on the schematic.
+     - step and sine runs of signoff/decabo.toml and the step run of signoff/core.toml, which
+       name every cell but the core as schematic.
+   * - D2
+     - The leaf cells carried wire-load capacitors, which LVS would find in the schematic and
+       not in the layout.
+     - Blocks lvs.
+     - Wire loads left ota_main and both boosters. The linear benches take lumped loads from
+       the extraction of the drawn core in benches/core_wires.spice.
+     - lvs check of signoff/core.toml.
+   * - D3
+     - The dynamic range was 68.37 dB at tt against 68, an estimate with 0.4 dB of margin.
+     - Degrades a margin.
+     - One sizing round before drawing: Co doubled to ten units a side, the amplifier's
+       currents raised by about 40% (doc/verification.rst, margin round).
+     - noise bench at tt with the extracted wire loads: 69.21 dB.
+   * - D4
+     - The common-mode loop of booster_n had 49.5 degrees at ff_hot and 52.8 at ff, -40 C,
+       1.89 V, against 45.
+     - Degrades a margin.
+     - The same round doubled booster_n's sense tails and widened its diode Md, which moves
+       the pole at node cm away from the crossover.
+     - loops bench at every corner and ``make crossings``: 70.2 degrees at worst over the
+       corners (ff_hot) and 71.5 over the crossings (ff, -40 C, 1.89 V).

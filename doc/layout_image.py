@@ -5,8 +5,8 @@ import sys
 
 import klayout.lay as lay
 
-WIDTH = 900
-HEIGHT = 900
+WIDTH = 700
+HEIGHT = 700
 SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20),
          (70, 20), (71, 20), (89, 44)}
 

@@ -2,15 +2,19 @@ Verification
 ============
 
 This page records what was run beyond the rows that ``signoff run`` judges, and what those runs
-showed. Every figure is from the schematic (no layout is drawn yet), and each section names the
-run that made it.
+showed. Each section names the run that made it and says whether the core ran on its schematic or
+extracted from the drawn layout. The clocked benches (stage, step, sine, offset, start-up) run the
+extracted core, and the linear benches run the schematic with the wire loads of
+benches/core_wires.spice.
 
 Sign-off run
 ------------
 
-``signoff run signoff/decabo.toml`` of 2026-12-25, started 13:26 UTC, ended ``SIGNOFF OPEN``: 18 of 20
-rows met at tt, ss_cold and ff_hot, the two model rows open (signoff/pending), the planted fault
-caught. It took 4 min 9 s on 8 cores (21 CPU minutes). The datasheet gives its figures.
+``signoff run signoff/decabo.toml`` of 2026-12-25, started 14:42 UTC, ended ``SIGNOFF OPEN``: 18 of
+20 rows met at tt, ss_cold and ff_hot, the two model rows open (signoff/pending), the planted fault
+caught. The clocked benches ran the extracted core. It took 18 min on 8 cores, most of it the sine
+and offset benches on the extracted core. The datasheet gives its figures. The stretch row
+settling_fast is missed (23.4 ns at ss_cold, against 20) and sfdr_high is met (74.8 dB against 72).
 
 Operating point against the clocked stage
 -----------------------------------------
@@ -18,7 +22,7 @@ Operating point against the clocked stage
 The linear benches replace the switched-capacitor charges with noiseless DC paths (design review
 R1). The gain bench prints its operating point at +0.8 V of differential output, and the stage
 bench prints the same nodes 0.5 ns before the end of its last P2, which also holds +0.8 V. Values
-in V, from the sign-off run above.
+in V, from the sign-off run above, where the stage ran the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -31,39 +35,39 @@ in V, from the sign-off run above.
      - ff_hot, stage
      - ff_hot, gain
    * - output common mode
-     - 0.8961
+     - 0.8969
      - 0.8979
-     - 0.8920
+     - 0.8931
      - 0.8936
-     - 0.9078
+     - 0.9085
      - 0.9087
    * - top-plate common mode
-     - 0.8992
+     - 0.8996
      - 0.8989
-     - 0.8941
+     - 0.8948
      - 0.8968
      - 0.9098
      - 0.9037
    * - cmc
+     - 0.7637
      - 0.7628
-     - 0.7628
-     - 0.7727
+     - 0.7737
      - 0.7725
-     - 0.7757
+     - 0.7768
      - 0.7763
    * - gn1, gn2
+     - 1.0099, 1.0219
      - 1.0091, 1.0210
-     - 1.0091, 1.0210
+     - 0.9778, 0.9875
      - 0.9770, 0.9867
-     - 0.9770, 0.9867
-     - 1.0722, 1.0906
-     - 1.0724, 1.0905
+     - 1.0734, 1.0918
+     - 1.0723, 1.0905
    * - gp1, gp2
-     - 0.9794, 1.0524
+     - 0.9800, 1.0529
      - 0.9793, 1.0524
-     - 0.7769, 0.8407
+     - 0.7768, 0.8406
      - 0.7768, 0.8407
-     - 1.1371, 1.2290
+     - 1.1385, 1.2304
      - 1.1372, 1.2289
 
 Every node agrees within 5 mV except the top-plate common mode at ff_hot, 6.1 mV apart. The
@@ -78,7 +82,7 @@ Stack headroom
 
 ``make op`` runs the headroom bench, which prints vds - vdsat of every stack device at both swing
 ends (design review R4, R5). Margins in mV from its runs of 2026-12-25 at each corner, on the sizes
-of the margin round below. The p half (M3,
+of the margin round below. ``make op`` of 14:42 UTC, after the layout, printed the same margins. The p half (M3,
 M5, M7, M9, M11) sits on voutp, so "high" is voutp at 1.3 V; the n half mirrors it. vdsat is
 BSIM's, which in moderate inversion asks for more than a device needs to stay in saturation.
 
@@ -158,7 +162,10 @@ Crossings
 ---------
 
 ``make crossings`` runs the shortest bench of each block once at each crossing of the ranges,
-outside CI, from flow/crossings.toml. Figures from its run of 2026-12-25, started 13:31 UTC.
+outside CI, from flow/crossings.toml. Figures from its run of 2026-12-25, started 14:12 UTC, on the
+final sizes with the core extracted for the step, start-up and sine benches. In every row the
+least phase margin is the common-mode loop of booster_p. The common-mode loop of booster_n has at
+least 71.5 degrees at every crossing (ff, -40 C, 1.89 V).
 
 .. list-table::
    :header-rows: 1
@@ -172,39 +179,42 @@ outside CI, from flow/crossings.toml. Figures from its run of 2026-12-25, starte
      - Bias reference (uA)
    * - ss, 105 C, 1.71 V
      - 90.5
-     - 59.3 (booster_p common mode)
+     - 61.3
      - 69, 37
-     - 19.2
-     - 1.90
+     - 20.7
+     - 2.10
      - 10.45
    * - ff, -40 C, 1.89 V
      - 106.0
-     - 58.1 (booster_p common mode)
+     - 60.5
      - 28, 16
-     - 13.0
-     - 1.70
+     - 14.0
+     - 1.80
      - 10.48
    * - ff, 105 C, 1.71 V
      - 81.3
-     - 58.6 (booster_p common mode)
+     - 60.8
      - 47, 26
-     - 15.5
+     - 16.9
      - 1.90
      - 14.66
    * - ff, passives high, 105 C, 1.89 V
      - 100.1
-     - 61.1 (booster_p common mode)
+     - 63.1
      - 29, 13
-     - 18.7
+     - 20.2
      - 1.60
      - 9.91
    * - ss, passives low, -40 C, 1.71 V
      - 100.9
-     - 56.5 (booster_p common mode)
+     - 58.9
      - 92, 66
-     - 13.7
-     - 2.30
+     - 14.8
+     - 2.60
      - 11.17
+
+At ss, passives low, -40 C, 1.71 V, the same step at 105 C (the row settling_hot's case) settles
+in 24.3 ns. The sine bench at ff, 105 C, 1.71 V gives 83.4 dB of SFDR.
 
 The clock buffer kept its edges within 0.02 ns of each other and under 0.16 ns at every crossing,
 and the bias generator started in 1.0 to 1.3 us with its start-up branch under 0.05 uA.
@@ -214,19 +224,104 @@ Two findings came from these runs.
 - The first step bench ended each stretched P2 48 ns before the next P1. With every switch open
   the amplifier ran to the rail, booster_p saturated, and settling at ss, 105 C, 1.71 V took
   44.2 ns. The stretched P2 now ends 2 ns before P1, as a normal one does, and the case stays as
-  the row settling_hot (20.9 ns).
+  the row settling_hot.
 - At ff, 105 C, 1.71 V, M5 is 231 mV past BSIM's vdsat at the high swing end (second review case
-  S1). The gain there is 81.3 dB and SFDR 81.6 dB. Widening M5
+  S1). The gain there is 81.3 dB and SFDR 83.4 dB (core extracted). Widening M5
   by half gained 0.06 dB, and shifting 0.08 V of the top stack from M3 to M5 lost 1.7 dB, so the
   sizes stay. Both figures are kept as the rows dc_gain_low_supply and sfdr_low_supply.
 
-Offset seeds at ss_cold
------------------------
+Drawn core
+----------
 
-The step bench ran at ss_cold on the same 30 fixed mismatch seeds as the offset row (design
-review R2), ``signoff sim signoff/decabo.toml step --corner ss_cold --samples 30`` of
-2026-12-25. Settling ranged from 21.0 to 24.3 ns. The output at the P2 edge, after the
-open-loop drift of P1, reached 1.39 V differential at worst.
+``make layout`` of 2026-12-25 draws the core with the sizes of the margin round. Its width
+printout lists 49 devices (every piece group of the three blocks), and the largest difference
+between drawn and netlist width is 0.023% (M1 and M2, whose 24 fingers are drawn on the 5 nm
+grid). ``signoff run signoff/core.toml`` passes DRC in the kit's KLayout deck and in Magic's full
+rules, matches 89 devices and the 17 ports in netgen, and extracts 2.8 pF of wiring capacitance
+(capacitance only). The planted layout slip (one piece of the cross-quad drained to the other
+folding node) fails lvs. Magic's interactive check of ota_main alone, in its default style,
+reports via1 enclosure on the 0.23 um source and drain stripes. The sign-off reads the written
+GDS, and both of its decks pass there.
+
+The linear benches take the extraction's wiring as lumped loads (benches/core_wires.spice, from
+``signoff extract signoff/core.toml core``). The largest are the folding nodes f1 and f2 (270 fF,
+most of it the metal over M5 and M6), the outputs (250 fF) and the sinks' drains s1 and s2
+(114 fF). The plates of Cs and Cf each couple 51 fF to the top plates, equally on both halves, so
+the ratio holds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Schematic
+     - Extracted core
+   * - settling to 0.05% (ns)
+     - tt
+     - 15.6
+     - 16.9
+   * - settling to 0.05% (ns)
+     - ss_cold
+     - 21.9
+     - 23.4
+   * - settling to 0.05% (ns)
+     - ff_hot
+     - 11.3
+     - 12.5
+
+The schematic figures are from ``signoff sim signoff/decabo.toml step --schematic`` at the three
+corners and the extracted ones from the sign-off run above, both of 2026-12-25 (14:42 UTC). The extracted wiring costs
+1.5 ns at ss_cold, most of it the load on the folding nodes.
+
+Mismatch on the drawn core
+--------------------------
+
+``make mismatch`` (flow/mismatch.tcl) of 2026-12-25, started 13:52 UTC, ran the step bench at
+ss_cold and the stage bench at tt on the 30 fixed mismatch seeds of the offset row, with the core
+extracted from ``make layout``. Each seed draws device and MIM mismatch in the whole stage. The
+flow prints every sample and the worst of each figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Range over 30 seeds
+     - Worst seed
+   * - settling to 0.05% (ns)
+     - ss_cold
+     - 22.47 to 25.66 (sigma 0.84)
+     - 4
+   * - differential output at the P2 edge, rising step (V)
+     - ss_cold
+     - -1.45 to -1.08
+     - 5
+   * - differential output at the P2 edge, falling step (V)
+     - ss_cold
+     - 1.00 to 1.37
+     - 30
+   * - fitted gain
+     - tt
+     - 1.99984 to 2.00081 (sigma 0.0002)
+     - 1
+   * - largest staircase error, offset removed (% of 1.6 V)
+     - tt
+     - 0.0036 to 0.0172
+     - 1
+   * - output offset (mV)
+     - tt
+     - -7.37 to 4.42 (sigma 2.72)
+     - 5
+   * - power (mW)
+     - tt
+     - 4.48 to 5.37
+     -
+
+Every seed settles well inside 40 ns. The output at the P2 edge stays under 1.46 V differential,
+so the amplifier starts each amplify phase out of the rail (design review R2). The gain spread,
+a sigma of 0.01% about 2, is what the common-centroid array leaves of the MIM and device
+mismatch, and the worst seed's staircase error (0.0172%) is a third of the 0.05% that
+function_typical allows at tt. The power of the worst seed keeps 0.6 mW under the 6 mW row.
 
 Numerical floor
 ---------------

@@ -22,44 +22,58 @@ during P2, and drives 1 pF a side into the next stage. It runs from 1.71 to 1.89
 
 ## Results
 
-Figures from `signoff run signoff/decabo.toml` of 2026-12-25 (started 10:18 UTC, verdict
-SIGNOFF OPEN with only the model rows open), on the schematic: no layout is drawn yet. Corners are
-tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C) and ff_hot (1.89 V, 105 C); doc/datasheet.rst gives
-each corner. The last three rows are the project's own, at crossings of the ranges.
+Figures from `signoff run signoff/decabo.toml` of 2026-12-25 (started 14:42 UTC, verdict
+SIGNOFF OPEN with only the model rows open). The clocked benches (stage, step, sine, offset,
+start-up) ran the core extracted from its drawn layout and the rest of the stage on its schematic.
+Signoff's own table calls every row "on the schematic", because the stage around the core is not
+drawn. The linear benches (gain, loops, noise) ran the schematic with the extraction's wire loads.
+Corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C) and ff_hot (1.89 V, 105 C).
+doc/datasheet.rst gives each corner. The last three rows are the project's own, at crossings of
+the ranges.
 
 | Row | Limit | Worst | Where | Source |
 | --- | --- | --- | --- | --- |
-| settling, 1.6 V step to 0.05% | at most 40 ns | 22.5 ns | ss_cold | schematic |
-| sfdr, 1.09375 MHz, 64 samples | at least 66 dB | 75.8 dB | ss_cold | schematic |
-| dc_gain over +-0.8 V | at least 80 dB | 94.3 dB | ff_hot | schematic |
-| pm_main | at least 60 deg | 83.8 deg | ff_hot | schematic |
-| pm_boost_n, pm_boost_p | at least 45 deg | 78.5, 70.3 deg | ff_hot | schematic |
-| pm_cmfb | at least 45 deg | 94.0 deg | ss_cold | schematic |
-| pm_boost_n_cm, pm_boost_p_cm | at least 45 deg | 49.5, 56.8 deg | ff_hot | schematic |
-| startup | at most 5 us | 2.0 us | ss_cold | schematic |
-| function_typical | at most 0.05% | 0.0081% | tt | schematic |
-| function | at most 0.1% | 0.0176% | ss_cold | schematic |
-| offset, sigma of 30 seeds | at most 3 mV | 1.62 mV | tt | schematic |
-| dynamic_range | at least 68 dB | 68.4 dB | tt | schematic, an estimate from .noise plus kT/C |
-| power | at most 6 mW | 3.9 mW | tt | schematic |
+| settling, 1.6 V step to 0.05% | at most 40 ns | 23.4 ns | ss_cold | extracted core |
+| settling_fast (stretch) | at most 20 ns | 23.4 ns, missed | ss_cold | extracted core |
+| sfdr, 1.09375 MHz, 64 samples | at least 66 dB | 74.8 dB | ss_cold | extracted core |
+| sfdr_high (stretch) | at least 72 dB | 74.8 dB | ss_cold | extracted core |
+| dc_gain over +-0.8 V | at least 80 dB | 94.8 dB | ff_hot | schematic, extracted wire loads |
+| pm_main | at least 60 deg | 82.0 deg | ff_hot | schematic, extracted wire loads |
+| pm_boost_n, pm_boost_p | at least 45 deg | 79.7, 68.2 deg | ss_cold, ff_hot | schematic, extracted wire loads |
+| pm_cmfb | at least 45 deg | 96.8 deg | ss_cold | schematic, extracted wire loads |
+| pm_boost_n_cm, pm_boost_p_cm | at least 45 deg | 70.2, 59.7 deg | ff_hot | schematic, extracted wire loads |
+| startup | at most 5 us | 2.6 us | ss_cold | extracted core |
+| function_typical | at most 0.05% | 0.0075% | tt | extracted core |
+| function | at most 0.1% | 0.0102% | ff_hot | extracted core |
+| offset, sigma of 30 seeds | at most 3 mV | 1.36 mV | tt | extracted core |
+| dynamic_range | at least 68 dB | 69.2 dB | tt | schematic with extracted wire loads, an estimate from .noise plus kT/C |
+| power | at most 6 mW | 4.94 mW | tt | extracted core |
 | sndr_model | at least 62 dB | not built | ss_cold | model |
 | model_agreement | at most 3 dB | not built | tt | model |
-| dc_gain_low_supply | at least 80 dB | 80.9 dB | ff_hot at 1.71 V | schematic |
-| sfdr_low_supply | at least 66 dB | 80.8 dB | ff_hot at 1.71 V | schematic |
-| settling_hot | at most 40 ns | 20.9 ns | ss_cold at 105 C | schematic, from `make crossings` of 2026-12-25 |
+| dc_gain_low_supply | at least 80 dB | 81.3 dB | ff_hot at 1.71 V | schematic, extracted wire loads |
+| sfdr_low_supply | at least 66 dB | 83.4 dB | ff_hot at 1.71 V | extracted core |
+| settling_hot | at most 40 ns | 20.7 ns | ss_cold at 105 C | extracted core |
+
+`signoff run signoff/core.toml` signs off the drawn core alone: DRC in the kit's KLayout deck and
+in Magic's full rules, LVS in netgen, a capacitance-only extraction, the settling row on the step
+bench with the core extracted, and the planted layout slip.
 
 What is not met or not built stands in signoff/pending, which CI prints.
 
 ## Use
 
-You need the SKY130 kit under `$PDK_ROOT`, xschem, ngspice, Tcl, Python 3 with numpy and pytest,
-and `signoff`, the project's sign-off tool, installed on the machine. Only a last line of
+You need the SKY130 kit under `$PDK_ROOT`, xschem, ngspice, Magic, Netgen, KLayout (its Python
+module under `$PYTHON_EXE`), Tcl, Python 3 with numpy and pytest, and `signoff`, the project's
+sign-off tool, installed on the machine. Only a last line of
 `SIGNOFF PASS` from `signoff run` is a sign-off.
 
 ```
 make                              # netlists, then the sine bench at tt
+make layout                       # the drawn core, build/layout/core.gds
 make test                         # what CI runs: measurement tests, then signoff run on signoff/*.toml
 make sim BENCH=step CORNER=ss_cold
+make mismatch                     # step at ss_cold and stage at tt on 30 seeds, outside CI
+make crossings                    # shortest bench of each block at the crossings, outside CI
 ```
 
 ## Layout of the project
@@ -67,10 +81,11 @@ make sim BENCH=step CORNER=ss_cold
 | folder | content |
 | --- | --- |
 | xschem/ | leaf cells (ota_main, booster_n, booster_p, bias, cmfb, tgate, clkbuf) and the scripts that type four of them from device tables |
-| spice/ | core.spice and stage.spice, the hand-written levels above the leaf cells |
+| spice/ | core.spice and stage.spice, the hand-written levels above the leaf cells, and core_open.spice for the linear benches |
+| layout/ | Magic Tcl scripts of the core: ota_main, the boosters, the capacitor array and the top |
 | benches/ | ngspice decks, one a bench; board.spice and board_linear.spice hold the ADC-side sources and loads |
 | meas/ | waveform measurements in Python (spectrum, settling, error fit), run after the clocked benches |
 | flow/ | Tcl flows behind the make targets |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations (decabo.toml for the stage, core.toml for the drawn core), the locked limits and the pending list |
 | tests/ | measurement tests (pytest), test inputs in tests/cases, planted faults in tests/faults |
-| doc/ | datasheet, design review, verification notes and design failures |
+| doc/ | datasheet, design review, verification notes, design failures, and the scripts of its plots and layout picture |
