@@ -20,12 +20,12 @@ cinp inp vss 43.9f
 cinn inn vss 44.0f
 coutp outp vss 250.5f
 coutn outn vss 258.4f
-cf1 f1 vss 269.5f
-cf2 f2 vss 263.7f
-cs1 s1 vss 114.1f
-cs2 s2 vss 111.6f
-cgn1 gn1 vss 53.7f
-cgn2 gn2 vss 53.2f
-cgp1 gp1 vss 66.0f
-cgp2 gp2 vss 65.4f
+cf1 f1 vss 271.5f
+cf2 f2 vss 265.5f
+cs1 s1 vss 115.9f
+cs2 s2 vss 113.2f
+cgn1 gn1 vss 54.2f
+cgn2 gn2 vss 53.8f
+cgp1 gp1 vss 66.2f
+cgp2 gp2 vss 65.8f
 .ends core_wires

@@ -208,7 +208,7 @@ run it on the schematic.
 .. image:: img/core_layout.png
 
 The amplifier sits in the middle with booster_p above it and booster_n below, each booster beside
-the cascodes it drives. The input pair is a cross-quad, ABBA over BAAB, with dummies at the row
+the cascodes it drives and with its input pair interdigitated about the axis. The input pair is a cross-quad, ABBA over BAAB, with dummies at the row
 ends. The top sources and the sinks are interdigitated pairs with dummies, and the PMOS rows share
 one n-well at vdd. Every block has its own tap ring. The 16 Cs and Cf units form a 4 by 4
 common-centroid array inside a ring of dummy units, and the 20 Co units sit under it. Supplies and

@@ -95,3 +95,10 @@ Load capacitor strap drawn upside down for one unit a side
     on a vss dummy, shorting outp and outn to vss. It was found by drawing every count from 1
     to 10 a side against copies of the netlist. Fix: the strap handles a lone unit, and the
     output tabs rise into the inner column, which always holds a load unit.
+
+Sine bench over its run limit on the extracted core
+    With the core extracted, the sine bench's 6.8 us transient took about 8 minutes a corner
+    on an idle machine, against 1 to 2 minutes on the schematic. In the first CI run, with
+    every bench running at once, the tt and 1.71 V runs passed the bench's 10 minute limit and
+    SFDR gave no value. Fix: run limits from the times measured with the extracted core (sine
+    20 minutes, start-up 12, stage and step 6).

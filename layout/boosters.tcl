@@ -65,6 +65,7 @@ namespace eval boosters {
     variable dummy_fingers 2
     variable cap_gap 1.6
     variable cap_clear 1.4
+    variable m2_space 0.14
     variable m3_space 0.3
 
     # Pin lanes on the pin edge, one a side of the axis
@@ -357,6 +358,9 @@ proc boosters::read_netlist {} {
     if {[fingers tail] % 2 != 0} {
         error "Mt nf [fingers tail] is odd and cannot be split about the axis"
     }
+    if {[fingers input] % 2 != 0} {
+        error "Mi1 nf [fingers input] is odd and cannot be split into two pieces"
+    }
 }
 
 # Generate one piece at the origin and measure it in place
@@ -431,31 +435,34 @@ proc boosters::place {piece x top} {
     return $piece
 }
 
-# Mirror the left half of a row, given as {name role fingers flip} outside in
+# Mirror the left half of a row, given as {name role fingers flip ?side?} outside in. A piece
+# with its own side keeps that side in the mirror.
 proc boosters::mirror {left {centre {}}} {
     set specs {}
-    foreach spec $left {
-        lassign $spec name role nf flip
-        lappend specs [list $name $role 1 $nf $flip]
-    }
-    foreach spec $centre {
-        lassign $spec name role nf flip
-        lappend specs [list $name $role 1 $nf $flip]
+    foreach spec [concat $left $centre] {
+        lassign $spec name role nf flip side
+        if {$side eq ""} {
+            set side 1
+        }
+        lappend specs [list $name $role $side $nf $flip]
     }
     foreach spec [lreverse $left] {
-        lassign $spec name role nf flip
+        lassign $spec name role nf flip side
+        if {$side eq ""} {
+            set side 2
+        }
         if {[string match *_0 $name]} {
             set name [string range $name 0 end-1]1
         } else {
             set name [device $role 2]
         }
-        lappend specs [list $name $role 2 $nf [expr {!$flip}]]
+        lappend specs [list $name $role $side $nf [expr {!$flip}]]
     }
     return $specs
 }
 
-# Build one row of pieces centred on the axis, tops aligned
-proc boosters::row {label specs top rail} {
+# Build one row of pieces centred on the axis, tops aligned, taking narrow (um) out of its gaps
+proc boosters::row {label specs top rail {narrow 0.0}} {
     variable cell
     variable devices
     variable piece_gap
@@ -489,7 +496,8 @@ proc boosters::row {label specs top rail} {
         lappend made $piece
     }
 
-    set total [expr {$piece_gap * ([llength $made] - 1)}]
+    set gap [expr {$piece_gap - $narrow / ([llength $made] - 1)}]
+    set total [expr {$gap * ([llength $made] - 1)}]
     foreach piece $made {
         set total [expr {$total + [dict get $piece width]}]
     }
@@ -497,7 +505,7 @@ proc boosters::row {label specs top rail} {
     set placed {}
     foreach piece $made {
         lappend placed [place $piece $x $top]
-        set x [expr {$x + [dict get $piece width] + $piece_gap}]
+        set x [expr {$x + [dict get $piece width] + $gap}]
     }
     foreach piece $placed {
         lappend pieces $piece
@@ -551,10 +559,11 @@ proc boosters::tap {kind x1 y1 x2 y2 {metal 1}} {
     }
 }
 
-# One strap line across a row, given as items {role mode owners extras}. Mode half draws the
-# role on each side of the axis and edge does the same out to the rings, while full draws one
-# segment across the axis and span one from edge to edge. Owners limits the pieces by role,
-# and extras are x ranges (left half) the segment must also cover.
+# One strap line across a row, given as items {role mode owners extras side}. Mode half draws
+# the role on each side of the axis and edge does the same out to the rings, while full draws
+# one segment across the axis and span one from edge to edge. Mode cross draws the given side's
+# net over its pieces on both sides of the axis. Owners limits the pieces by role, and extras
+# are x ranges (left half) the segment must also cover, mirrored as well for cross.
 proc boosters::line {row y1 y2 items} {
     variable edge
     variable ring_inner
@@ -562,18 +571,20 @@ proc boosters::line {row y1 y2 items} {
     variable connected
     set segments {}
     foreach item $items {
-        lassign $item role mode owners extras
-        if {$mode in {half edge}} {
-            set sides {1 2}
-        } else {
-            set sides {0}
+        lassign $item role mode owners extras cross_side
+        switch -- $mode {
+            half - edge {set sides {1 2}}
+            cross {set sides [list $cross_side]}
+            default {set sides {0}}
         }
         foreach side $sides {
             set net [real $role [expr {max(1, $side)}]]
             set hits {}
             foreach piece [dict get $row pieces] {
                 set middle [centre $piece]
-                if {($side == 1 && $middle > 0) || ($side == 2 && $middle < 0)} continue
+                if {$mode ne "cross" && (($side == 1 && $middle > 0) || ($side == 2 && $middle < 0))} {
+                    continue
+                }
                 if {$owners ne "" && [dict get $piece role] ni $owners} continue
                 lassign [dict get $piece diff] dx1 dy1 dx2 dy2
                 set via_y1 [expr {max($y1, $dy1) + 0.06}]
@@ -597,11 +608,19 @@ proc boosters::line {row y1 y2 items} {
             set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
             foreach extra $extras {
                 lassign $extra ex1 ex2
-                if {$side == 2} {
-                    lassign [list [expr {-$ex2}] [expr {-$ex1}]] ex1 ex2
+                set mirrored [list [expr {-$ex2}] [expr {-$ex1}]]
+                if {$mode eq "cross"} {
+                    set boxes [list $extra $mirrored]
+                } elseif {$side == 2} {
+                    set boxes [list $mirrored]
+                } else {
+                    set boxes [list $extra]
                 }
-                set x1 [expr {min($x1, $ex1)}]
-                set x2 [expr {max($x2, $ex2)}]
+                foreach box $boxes {
+                    lassign $box bx1 bx2
+                    set x1 [expr {min($x1, $bx1)}]
+                    set x2 [expr {max($x2, $bx2)}]
+                }
             }
             if {$mode eq "span" || ($mode eq "edge" && $side == 1)} {
                 set x1 [expr {-$edge}]
@@ -689,6 +708,16 @@ proc boosters::tracks {top specs} {
     return [list $result $y]
 }
 
+# Nets a gate track carries, a cross track only its own side's
+proc boosters::track_nets {track} {
+    lassign $track role mode extras y1 y2 side
+    switch -- $mode {
+        half {return [list [real $role 1] [real $role 2]]}
+        cross {return [list [real $role $side]]}
+        default {return [list [real $role]]}
+    }
+}
+
 # Gate bars of a row, with spurs up to their tracks and the tracks themselves
 proc boosters::gates {row tracks} {
     variable edge
@@ -715,11 +744,17 @@ proc boosters::gates {row tracks} {
         set found 0
         foreach track $tracks {
             lassign $track role mode extras ty1 ty2
-            set side [expr {[centre $piece] < 0 ? 1 : 2}]
-            if {[real $role $side] ne $net} continue
+            if {$net ni [track_nets $track]} continue
             set x [expr {($x1 + $x2) / 2.0}]
             rect metal1 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $ty2
-            rect via1 [expr {$x - 0.2}] [expr {$ty1 + 0.1}] [expr {$x + 0.2}] [expr {$ty2 - 0.1}]
+
+            # Tuck the via of a low track under its top edge, narrower than the spur, so its
+            # metal1 stays clear of the stripes under the gate bar
+            if {$ty2 - $ty1 >= 0.46} {
+                rect via1 [expr {$x - 0.2}] [expr {$ty1 + 0.1}] [expr {$x + 0.2}] [expr {$ty2 - 0.1}]
+            } else {
+                rect via1 [expr {$x - 0.13}] [expr {$ty2 - 0.26}] [expr {$x + 0.13}] $ty2
+            }
             dict lappend spurs $net $x
             set found 1
             break
@@ -730,10 +765,11 @@ proc boosters::gates {row tracks} {
     }
 
     # Stretch each track over its spurs and extras
+    set spans {}
+    set cross_spans [dict create]
     foreach track $tracks {
         lassign $track role mode extras ty1 ty2
-        foreach side [expr {$mode eq "half" ? {1 2} : {1}}] {
-            set net [real $role $side]
+        foreach net [track_nets $track] {
             if {![dict exists $spurs $net]} {
                 error "track $net serves no gate"
             }
@@ -742,17 +778,42 @@ proc boosters::gates {row tracks} {
             set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
             foreach extra $extras {
                 lassign $extra ex1 ex2
-                if {$side == 2} {
-                    lassign [list [expr {-$ex2}] [expr {-$ex1}]] ex1 ex2
+                set mirrored [list [expr {-$ex2}] [expr {-$ex1}]]
+                if {$mode eq "cross"} {
+                    set boxes [list $extra $mirrored]
+                } elseif {$mode eq "half" && $net eq [real $role 2]} {
+                    set boxes [list $mirrored]
+                } else {
+                    set boxes [list $extra]
                 }
-                set x1 [expr {min($x1, $ex1)}]
-                set x2 [expr {max($x2, $ex2)}]
+                foreach box $boxes {
+                    lassign $box bx1 bx2
+                    set x1 [expr {min($x1, $bx1)}]
+                    set x2 [expr {max($x2, $bx2)}]
+                }
             }
             if {$mode eq "bias"} {
                 set x1 [expr {-$edge}]
             }
-            m2 $net $x1 $ty1 $x2 $ty2
+            if {$mode eq "cross"} {
+                if {[dict exists $cross_spans $role]} {
+                    lassign [dict get $cross_spans $role] cx1 cx2
+                    set x1 [expr {min($x1, $cx1)}]
+                    set x2 [expr {max($x2, $cx2)}]
+                }
+                dict set cross_spans $role [list $x1 $x2]
+            }
+            lappend spans [list $net $role $mode $x1 $x2 $ty1 $ty2]
         }
+    }
+
+    # Run the cross tracks of one role over the same span, so both inputs load alike
+    foreach span $spans {
+        lassign $span net role mode x1 x2 ty1 ty2
+        if {$mode eq "cross"} {
+            lassign [dict get $cross_spans $role] x1 x2
+        }
+        m2 $net $x1 $ty1 $x2 $ty2
     }
 }
 
@@ -852,9 +913,13 @@ proc boosters::draw {name} {
     variable edge
     variable ring_inner
     variable ring_outer
+    variable piece_gap
     variable space
     variable gate_zone
     variable track_lift
+    variable track_height
+    variable line_inset
+    variable m2_space
     variable cover_top
     variable poly_zone
     variable ring_width
@@ -914,21 +979,38 @@ proc boosters::draw {name} {
     set row_a [row "row A, sinks, cascodes and sensor" $specs [expr {$y - $track_lift}] $rail_a]
     set ring_a_bottom [expr {[dict get $row_a bottom] - $poly_zone - $space - $ring_width}]
 
-    # Stack the middle channel over the row B gates
+    # Stack the middle channel over the row B gates, leaving the room of one track for the inputs
     set y [expr {$ring_a_bottom - $space}]
-    lassign [tracks $y [list {bias_tail bias} [list cm full [list $axis_box]] {bias_cascode_b bias} \
-        [list in half [list $lane_in_box]]]] tracks_b y
+    lassign [tracks $y [list {bias_tail bias} [list cm full [list $axis_box]] \
+        {bias_cascode_b bias}]] tracks_b y
+    set row_b_top [expr {$y - $space - $track_height - $track_lift}]
 
-    # Place row B, the tail split about the diode
+    # Fit two input tracks into that room at the metal2 pitch, because the gates of each input
+    # lie on both sides of the axis
+    set in_top [expr {$y - $m2_space}]
+    set in_bottom [expr {$row_b_top - $line_inset + $m2_space}]
+    set in_height [snap_um [expr {($in_top - $in_bottom - $m2_space) / 2.0}]]
+    if {$in_height < 0.4} {
+        error "input tracks are $in_height um high, too low for their vias"
+    }
+    lappend tracks_b \
+        [list in cross [list $lane_in_box] [expr {$in_top - $in_height}] $in_top 1] \
+        [list in cross [list $lane_in_box] $in_bottom [expr {$in_bottom + $in_height}] 2]
+
+    # Place row B with each input device in two pieces, crossed about the diode as Mi1 Mi2 Md
+    # Mi2 Mi1, and the tail split outside them. Take the two extra gaps and diffusion ends out
+    # of the other gaps, so the row keeps its width and the left-edge pins stay where they are.
+    set half_input [expr {[fingers input] / 2}]
     set specs [mirror [list \
         [list DB_0 load $dummy_fingers 0] \
         [list Mu1 load [fingers load] 1] \
         [list [device cascode_b 1] cascode_b [fingers cascode_b] 0] \
-        [list Mi1 input [fingers input] 0] \
-        [list Mt_0 tail [expr {[fingers tail] / 2}] 0]] \
+        [list Mt_0 tail [expr {[fingers tail] / 2}] 1] \
+        [list Mi1_0 input $half_input 0 1] \
+        [list Mi2_0 input $half_input 0 2]] \
         [list [list Md diode [fingers diode] 0]]]
-    set row_b [row "row B, input pair, tail, cascodes and loads" $specs \
-        [expr {$y - $track_lift}] $rail_b]
+    set row_b [row "row B, input pair, tail, cascodes and loads" $specs $row_b_top $rail_b \
+        [expr {2 * ($piece_gap + 0.29)}]]
     set ring_b_bottom [expr {[dict get $row_b bottom] - $poly_zone - $space - $ring_width}]
 
     # Generate the hold capacitors early, since their width can set the outline
@@ -982,10 +1064,11 @@ proc boosters::draw {name} {
     tap $ring_kind_b [expr {-$ring_outer}] $ring_b_bottom $ring_outer \
         [expr {$ring_b_bottom + $ring_width}]
 
-    # Pick strap positions for the folding node, the sensor supply and the cascode output
-    set x_fold [lindex [dict get [find $row_b Mi1] stripes] 0 0]
-    set x_supply [expr {($x_fold - $lane_out) / 2.0}]
+    # Pick strap positions for the cascode output, the folding node and the sensor supply
     set x_out [centre [find $row_b [device cascode_b 1]]]
+    set x_drain [lindex [dict get [find $row_b Mi1_0] stripes] 0 0]
+    set x_fold [snap_um [expr {($x_out + $x_drain) / 2.0}]]
+    set x_supply [expr {($x_fold - $lane_out) / 2.0}]
     set box_fold [list [expr {$x_fold - $half_strap}] [expr {$x_fold + $half_strap}]]
     set box_supply [list [expr {$x_supply - $half_strap}] [expr {$x_supply + $half_strap}]]
     set box_out [list [expr {$x_out - $half_strap}] [expr {$x_out + $half_strap}]]
@@ -1001,13 +1084,17 @@ proc boosters::draw {name} {
         [list {rail_a edge {dummy sink}}] \
         [list {rail_a edge dummy} [list out half cascode_a [list $box_out]]] \
         [list [list fold half {sink cascode_a}]]]
+    set fold_1 [list fold cross input [list $box_fold] 1]
+    set fold_2 [list fold cross input [list $box_fold] 2]
     lines $row_b [list \
-        [list {mid half {load cascode_b}} [list fold half input [list $box_fold]] \
-            [list cm full diode [list $axis_box]]] \
+        [list {mid half {load cascode_b}} $fold_1] \
         [list {rail_b span}] \
-        [list [list out half cascode_b [list $box_out]] {tl full {input tail}}]] \
+        [list [list out half cascode_b [list $box_out]] [list cm full diode [list $axis_box]]]] \
         [list \
-        [list {mid half {load cascode_b}} {fold half input}] \
+        [list {mid half {load cascode_b}} $fold_2] \
+        [list {rail_b span}] \
+        [list {out half cascode_b} {tl full {input tail}}] \
+        [list {mid half {load cascode_b}} $fold_1] \
         [list {rail_b span}] \
         [list {out half cascode_b} {tl full {input tail}}]]
 
@@ -1033,8 +1120,7 @@ proc boosters::draw {name} {
     foreach side {1 2} {
         set sign [expr {$side == 1 ? -1 : 1}]
         set x [expr {$sign * $lane_in}]
-        set track [lsearch -inline -index 0 $tracks_b in]
-        strap [real in $side] $x 0 [lindex $track 3] $lane_width 1
+        strap [real in $side] $x 0 $in_bottom $lane_width 1
         set x [expr {$sign * $lane_sen}]
         set track [lsearch -inline -index 0 $tracks_a sen]
         strap [real sen $side] $x 0 [lindex $track 3] $lane_width 1
