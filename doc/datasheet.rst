@@ -41,7 +41,8 @@ tied together, and each amplify phase starts from where P1 left the outputs.
 Performance
 -----------
 
-Figures from ``signoff run signoff/decabo.toml`` of 2026-12-25 (started 14:42 UTC). Rows marked
+Figures from ``signoff run signoff/decabo.toml`` as ``make test`` ran it in the CI run of
+2026-12-25 that started at 15:26 UTC. Rows marked
 extracted core ran the core extracted from its layout and the rest of the stage on its schematic.
 The other rows ran the linear benches on the schematic with the wire loads of the extraction.
 Corners: tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C, passives high), ff_hot (1.89 V, 105 C,
@@ -59,7 +60,7 @@ passives low). The last three rows are the project's own, at crossings of the ra
      - at most 40 (20 stretch)
      - 16.9
      - 23.4
-     - 12.5
+     - 12.4
    * - SFDR, 1.09375 MHz, 1.6 Vpp, 64 samples (dB), extracted core
      - at least 66 (72 stretch)
      - 83.8
@@ -89,7 +90,7 @@ passives low). The last three rows are the project's own, at crossings of the ra
      - at least 45
      - 72.3, 61.3
      - 75.3, 61.9
-     - 70.2, 59.7
+     - 70.3, 59.7
    * - start-up from a 1 us supply ramp (us), extracted core
      - at most 5
      - 1.90
@@ -102,7 +103,7 @@ passives low). The last three rows are the project's own, at crossings of the ra
      - 0.0102
    * - input-referred offset, sigma of 30 seeds (mV), extracted core
      - at most 3
-     - 1.36
+     - 1.54
      -
      -
    * - dynamic range, estimate from .noise plus kT/C (dB)

@@ -121,5 +121,5 @@ the schematic unless the row says otherwise.
      - Degrades a margin.
      - The same round doubled booster_n's sense tails and widened its diode Md, which moves
        the pole at node cm away from the crossover.
-     - loops bench at every corner and ``make crossings``: 70.2 degrees at worst over the
+     - loops bench at every corner and ``make crossings``: 70.3 degrees at worst over the
        corners (ff_hot) and 71.5 over the crossings (ff, -40 C, 1.89 V).

@@ -10,11 +10,19 @@ benches/core_wires.spice.
 Sign-off run
 ------------
 
-``signoff run signoff/decabo.toml`` of 2026-12-25, started 14:42 UTC, ended ``SIGNOFF OPEN``: 18 of
-20 rows met at tt, ss_cold and ff_hot, the two model rows open (signoff/pending), the planted fault
-caught. The clocked benches ran the extracted core. It took 18 min on 8 cores, most of it the sine
-and offset benches on the extracted core. The datasheet gives its figures. The stretch row
-settling_fast is missed (23.4 ns at ss_cold, against 20) and sfdr_high is met (74.8 dB against 72).
+``signoff run signoff/decabo.toml`` as ``make test`` ran it in the CI run of 2026-12-25 that
+started at 15:26 UTC, on a clean clone, ended ``SIGNOFF OPEN``: 18 of 20 rows met at tt, ss_cold
+and ff_hot, the two model rows open (signoff/pending), the planted fault caught. The clocked
+benches ran the extracted core. ``make test`` took 18 min on 8 cores, most of it the sine,
+offset and start-up benches on the extracted core. The datasheet gives its figures. The stretch
+row settling_fast is missed (23.4 ns at ss_cold, against 20) and sfdr_high is met (74.8 dB
+against 72). In the same run ``signoff run signoff/core.toml`` ended ``SIGNOFF PASS``.
+
+An earlier run of the same day (14:42 UTC), before the boosters' input pairs were interdigitated,
+gave the same figures to the digits shown except the offset sigma, 1.36 mV against 1.54 mV, and
+the common-mode margin of booster_n at ff_hot, 70.2 against 70.3 degrees. The
+interdigitated pairs renumber the extracted devices, so every seed draws a different mismatch,
+and a sigma from 30 samples moves by about 13% between such draws.
 
 Operating point against the clocked stage
 -----------------------------------------
@@ -163,7 +171,8 @@ Crossings
 
 ``make crossings`` runs the shortest bench of each block once at each crossing of the ranges,
 outside CI, from flow/crossings.toml. Figures from its run of 2026-12-25, started 14:12 UTC, on the
-final sizes with the core extracted for the step, start-up and sine benches. In every row the
+final sizes with the core extracted for the step, start-up and sine benches, before the boosters'
+input pairs were interdigitated. In every row the
 least phase margin is the common-mode loop of booster_p. The common-mode loop of booster_n has at
 least 71.5 degrees at every crossing (ff, -40 C, 1.89 V).
 
@@ -267,10 +276,10 @@ the ratio holds.
    * - settling to 0.05% (ns)
      - ff_hot
      - 11.3
-     - 12.5
+     - 12.4
 
 The schematic figures are from ``signoff sim signoff/decabo.toml step --schematic`` at the three
-corners and the extracted ones from the sign-off run above, both of 2026-12-25 (14:42 UTC). The extracted wiring costs
+corners (2026-12-25, 14:42 UTC) and the extracted ones from the sign-off run above. The extracted wiring costs
 1.5 ns at ss_cold, most of it the load on the folding nodes.
 
 Mismatch on the drawn core
@@ -279,6 +288,8 @@ Mismatch on the drawn core
 ``make mismatch`` (flow/mismatch.tcl) of 2026-12-25, started 13:52 UTC, ran the step bench at
 ss_cold and the stage bench at tt on the 30 fixed mismatch seeds of the offset row, with the core
 extracted from ``make layout``. Each seed draws device and MIM mismatch in the whole stage. The
+run drew the boosters' input pairs mirrored about the axis. They were interdigitated afterwards,
+which moved no device and under 2 fF of wiring on any booster net, and the run was not repeated. The
 flow prints every sample and the worst of each figure.
 
 .. list-table::

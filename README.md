@@ -22,8 +22,8 @@ during P2, and drives 1 pF a side into the next stage. It runs from 1.71 to 1.89
 
 ## Results
 
-Figures from `signoff run signoff/decabo.toml` of 2026-12-25 (started 14:42 UTC, verdict
-SIGNOFF OPEN with only the model rows open). The clocked benches (stage, step, sine, offset,
+Figures from `signoff run signoff/decabo.toml` as `make test` ran it in the CI run of 2026-12-25
+that started at 15:26 UTC (verdict SIGNOFF OPEN with only the model rows open). The clocked benches (stage, step, sine, offset,
 start-up) ran the core extracted from its drawn layout and the rest of the stage on its schematic.
 Signoff's own table calls every row "on the schematic", because the stage around the core is not
 drawn. The linear benches (gain, loops, noise) ran the schematic with the extraction's wire loads.
@@ -41,11 +41,11 @@ the ranges.
 | pm_main | at least 60 deg | 82.0 deg | ff_hot | schematic, extracted wire loads |
 | pm_boost_n, pm_boost_p | at least 45 deg | 79.7, 68.2 deg | ss_cold, ff_hot | schematic, extracted wire loads |
 | pm_cmfb | at least 45 deg | 96.8 deg | ss_cold | schematic, extracted wire loads |
-| pm_boost_n_cm, pm_boost_p_cm | at least 45 deg | 70.2, 59.7 deg | ff_hot | schematic, extracted wire loads |
+| pm_boost_n_cm, pm_boost_p_cm | at least 45 deg | 70.3, 59.7 deg | ff_hot | schematic, extracted wire loads |
 | startup | at most 5 us | 2.6 us | ss_cold | extracted core |
 | function_typical | at most 0.05% | 0.0075% | tt | extracted core |
 | function | at most 0.1% | 0.0102% | ff_hot | extracted core |
-| offset, sigma of 30 seeds | at most 3 mV | 1.36 mV | tt | extracted core |
+| offset, sigma of 30 seeds | at most 3 mV | 1.54 mV | tt | extracted core |
 | dynamic_range | at least 68 dB | 69.2 dB | tt | schematic with extracted wire loads, an estimate from .noise plus kT/C |
 | power | at most 6 mW | 4.94 mW | tt | extracted core |
 | sndr_model | at least 62 dB | not built | ss_cold | model |
