@@ -1,6 +1,9 @@
 # Decabo gain boosters
 
+source [file join [file dirname [file normalize [info script]]] pieces.tcl]
+
 namespace eval boosters {
+    namespace import ::pieces::*
     variable root [file normalize [file join [file dirname [file normalize [info script]]] ..]]
 
     # Both boosters share one topology. Row A holds the sinks, the first cascodes and the
@@ -73,8 +76,6 @@ namespace eval boosters {
     variable lane_out 3.1
     variable lane_sen 4.9
 
-    variable unit 0.005
-    variable staging 0.0
     variable cell
     variable names
     variable roles
@@ -89,36 +90,6 @@ namespace eval boosters {
     variable edge
     variable ring_inner
     variable ring_outer
-}
-
-# Grid and paint helpers
-
-proc boosters::snap_um {value} {
-    variable unit
-    return [expr {round($value / $unit) * $unit}]
-}
-
-proc boosters::um {value} {
-    return [format %.3fum [snap_um $value]]
-}
-
-proc boosters::set_box {x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-}
-
-proc boosters::rect {layer x1 y1 x2 y2} {
-    set_box $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-proc boosters::internal {values} {
-    variable unit
-    set result {}
-    foreach value $values {
-        lappend result [expr {$value * $unit}]
-    }
-    return $result
 }
 
 # Map roles to the drawn cell's nets and devices
@@ -363,78 +334,6 @@ proc boosters::read_netlist {} {
     }
 }
 
-# Generate one piece at the origin and measure it in place
-proc boosters::generate {name model finger length nf flip} {
-    variable staging
-
-    # Stage each piece apart, because Magic drops an exact copy placed on another
-    set_box $staging -1000 $staging -1000
-    set staging [expr {$staging + 200.0}]
-    magic::gencell sky130::$model $name w [format %.4f $finger] l $length nf $nf \
-        guard 0 topc 1 botc 0
-    select cell $name
-    if {$flip} {
-        sideways
-    }
-    set cell_box [internal [box values]]
-
-    # Editing the instance reports its paint in the parent's coordinates
-    edit
-    if {[string match *pfet* $model]} {
-        set diffusion pdiff
-    } else {
-        set diffusion ndiff
-    }
-    set_box {*}$cell_box
-    select area $diffusion
-    set diff_box [internal [select bbox]]
-    select clear
-    select area pc
-    set poly_box [internal [select bbox]]
-    select clear
-    select top cell
-    edit
-    select clear
-
-    set width [expr {[lindex $diff_box 2] - [lindex $diff_box 0]}]
-    set pitch [expr {($width - 0.29) / $nf}]
-    if {abs($pitch - $length - 0.29) > 0.006} {
-        error "$name: finger pitch $pitch does not match L + 0.29"
-    }
-    return [dict create inst $name nf $nf flip $flip pitch $pitch width $width \
-        drawn [expr {[lindex $diff_box 3] - [lindex $diff_box 1]}] \
-        diff $diff_box poly $poly_box]
-}
-
-# Move a piece so its diffusion starts at x and its top is at y
-proc boosters::place {piece x top} {
-    lassign [dict get $piece diff] dx1 dy1 dx2 dy2
-    set dx [snap_um [expr {$x - $dx1}]]
-    set dy [snap_um [expr {$top - $dy2}]]
-    select cell [dict get $piece inst]
-    if {$dx > 0} {move e [um $dx]} elseif {$dx < 0} {move w [um [expr {-$dx}]]}
-    if {$dy > 0} {move n [um $dy]} elseif {$dy < 0} {move s [um [expr {-$dy}]]}
-    select clear
-    foreach key {diff poly} {
-        lassign [dict get $piece $key] x1 y1 x2 y2
-        dict set piece $key [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] \
-            [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
-    }
-
-    # Source and drain stripes, drain first as generated
-    set stripes {}
-    set nf [dict get $piece nf]
-    set left [lindex [dict get $piece diff] 0]
-    for {set k 0} {$k <= $nf} {incr k} {
-        set index [expr {[dict get $piece flip] ? $nf - $k : $k}]
-        set role [expr {$index % 2 == 0 ? "drain" : "source"}]
-        lappend stripes [list [expr {$left + 0.145 + $k * [dict get $piece pitch]}] \
-            [dict get $piece $role]]
-    }
-    dict set piece stripes $stripes
-    return $piece
-}
-
 # Mirror the left half of a row, given as {name role fingers flip ?side?} outside in. A piece
 # with its own side keeps that side in the mirror.
 proc boosters::mirror {left {centre {}}} {
@@ -476,7 +375,7 @@ proc boosters::row {label specs top rail {narrow 0.0}} {
         set source_device [device $role 1]
         set info [dict get $devices $source_device]
         set piece [generate $name [dict get $info model] [dict get $info finger] \
-            [dict get $info L] $nf $flip]
+            [dict get $info L] $nf n $flip]
         dict set piece side $side
         dict set piece dummy $dummy
         if {$dummy} {
@@ -819,9 +718,7 @@ proc boosters::gates {row tracks} {
 
 # Generate a hold capacitor and measure its layers in place
 proc boosters::capacitor {name model width length flip} {
-    variable staging
-    set_box $staging -1000 $staging -1000
-    set staging [expr {$staging + 200.0}]
+    stage_box
     magic::gencell sky130::$model $name w $width l $length nx 1 ny 1
     select cell $name
     if {$flip} {

@@ -1,6 +1,9 @@
 # Decabo core layout
 
+source [file join [file dirname [file normalize [info script]]] pieces.tcl]
+
 namespace eval core {
+    namespace import ::pieces::*
     variable here [file dirname [file normalize [info script]]]
     variable ports {vdd vss inp inn outp outn csp csn cfp cfn cmc vbp vbn vcn vcp vrefn vrefp}
 
@@ -22,31 +25,8 @@ namespace eval core {
     }
     variable bias_order {cmc vbp vbn vcn vcp vrefn vrefp}
 
-    variable unit 0.005
     variable blocks
     variable offsets
-}
-
-# Grid and paint helpers
-
-proc core::snap {value} {
-    variable unit
-    return [expr {round($value / $unit) * $unit}]
-}
-
-proc core::um {value} {
-    return [format %.3fum [snap $value]]
-}
-
-proc core::rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc core::to_um {values} {
-    variable unit
-    return [lmap value $values {expr {$value * $unit}}]
 }
 
 # Cut a via into the overlap of two rectangles on adjacent metals
@@ -70,7 +50,7 @@ proc core::label_port {name layer x1 y1 x2 y2} {
     label $name c $layer
     port make [expr {[lsearch -exact $ports $name] + 1}]
     puts [format "core: port %-5s %-7s %8.3f %8.3f %8.3f %8.3f" $name $layer \
-        [snap $x1] [snap $y1] [snap $x2] [snap $y2]]
+        [snap_um $x1] [snap_um $y1] [snap_um $x2] [snap_um $y2]]
 }
 
 # Read a block's outline and pins
@@ -79,12 +59,12 @@ proc core::read_block {cell names} {
     variable blocks
     load $cell
     select top cell
-    dict set blocks $cell box [to_um [box values]]
+    dict set blocks $cell box [internal [box values]]
     foreach name $names {
         if {[catch {findlabel $name}]} {
             error "$cell has no pin $name"
         }
-        set shape [to_um [box values]]
+        set shape [internal [box values]]
         select area
         set index [lsearch -exact [setlabel text] $name]
         select clear
@@ -349,7 +329,7 @@ proc core::draw {} {
         lassign [dict get $blocks core_array pins $net] layer x1 y1 x2 y2
         set array_sum [expr {$array_sum - $y1 - $y2}]
     }
-    place core_array [expr {$ox2 + $array_gap - $ax1}] [snap [expr {($ota_sum - $array_sum) / 8.0}]] 1
+    place core_array [expr {$ox2 + $array_gap - $ax1}] [snap_um [expr {($ota_sum - $array_sum) / 8.0}]] 1
 
     # Wire the stacks
     stack_join ota_main booster_p {f1 f2 gp1 gp2}
@@ -373,7 +353,7 @@ proc core::draw {} {
     }
 
     select top cell
-    lassign [to_um [box values]] x1 y1 x2 y2
+    lassign [internal [box values]] x1 y1 x2 y2
     puts [format "core: bounding box %.3f %.3f %.3f %.3f (%.2f by %.2f um)" \
         $x1 $y1 $x2 $y2 [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
     select clear

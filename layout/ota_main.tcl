@@ -1,6 +1,9 @@
 # Main amplifier layout
 
+source [file join [file dirname [file normalize [info script]]] pieces.tcl]
+
 namespace eval ota_main {
+    namespace import ::pieces::*
     variable root [file normalize [file join [file dirname [file normalize [info script]]] ..]]
     variable netlist [file join $root build xschem ota_main.spice]
 
@@ -43,42 +46,10 @@ namespace eval ota_main {
     variable lane_b 3.1
     variable lane_c 4.9
 
-    variable unit 0.005
     variable devices
     variable pieces
     variable metal2
     variable drawn
-    variable staging 0.0
-}
-
-# Grid and paint helpers
-
-proc ota_main::snap_um {value} {
-    variable unit
-    return [expr {round($value / $unit) * $unit}]
-}
-
-proc ota_main::um {value} {
-    return [format %.3fum [snap_um $value]]
-}
-
-proc ota_main::set_box {x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-}
-
-proc ota_main::rect {layer x1 y1 x2 y2} {
-    set_box $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-proc ota_main::internal {values} {
-    variable unit
-    set result {}
-    foreach value $values {
-        lappend result [expr {$value * $unit}]
-    }
-    return $result
 }
 
 # Register metal2 by net, so straps can find their vias
@@ -214,6 +185,14 @@ proc ota_main::pattern {nf} {
     return {A B}
 }
 
+# Pieces of one cross-quad row, dummies at the ends
+proc ota_main::quad_specs {items nf} {
+    variable dummy_fingers
+    return [lmap item $items {
+        list {*}$item [expr {[string match D* [lindex $item 1]] ? $dummy_fingers : $nf}] 0
+    }]
+}
+
 # Pieces of an interdigitated pair with a dummy at each end
 proc ota_main::pair_specs {first second} {
     variable devices
@@ -234,83 +213,6 @@ proc ota_main::pair_specs {first second} {
     }
     lappend specs [list DR$first D$first $dummy_fingers 0]
     return $specs
-}
-
-# Generate one piece at the origin and measure it in place
-proc ota_main::generate {name model finger length nf side flip} {
-    if {$side eq "n"} {
-        set contacts {topc 1 botc 0}
-    } else {
-        set contacts {topc 0 botc 1}
-    }
-    variable staging
-
-    # Stage each piece apart, because Magic drops an exact copy placed on another
-    set_box $staging -1000 $staging -1000
-    set staging [expr {$staging + 200.0}]
-    magic::gencell sky130::$model $name w [format %.4f $finger] l $length nf $nf \
-        guard 0 {*}$contacts
-    select cell $name
-    if {$flip} {
-        sideways
-    }
-    set cell_box [internal [box values]]
-
-    # Editing the instance reports its paint in the parent's coordinates
-    edit
-    if {[string match *pfet* $model]} {
-        set diffusion pdiff
-    } else {
-        set diffusion ndiff
-    }
-    set_box {*}$cell_box
-    select area $diffusion
-    set diff_box [internal [select bbox]]
-    select clear
-    select area pc
-    set poly_box [internal [select bbox]]
-    select clear
-    select top cell
-    edit
-    select clear
-
-    set width [expr {[lindex $diff_box 2] - [lindex $diff_box 0]}]
-    set pitch [expr {($width - 0.29) / $nf}]
-    if {abs($pitch - $length - 0.29) > 0.006} {
-        error "$name: finger pitch $pitch does not match L + 0.29"
-    }
-    return [dict create inst $name nf $nf flip $flip pitch $pitch width $width \
-        drawn [expr {[lindex $diff_box 3] - [lindex $diff_box 1]}] \
-        diff $diff_box poly $poly_box]
-}
-
-# Move a piece so its diffusion starts at x and its top is at y
-proc ota_main::place {piece x top} {
-    lassign [dict get $piece diff] dx1 dy1 dx2 dy2
-    set dx [snap_um [expr {$x - $dx1}]]
-    set dy [snap_um [expr {$top - $dy2}]]
-    select cell [dict get $piece inst]
-    if {$dx > 0} {move e [um $dx]} elseif {$dx < 0} {move w [um [expr {-$dx}]]}
-    if {$dy > 0} {move n [um $dy]} elseif {$dy < 0} {move s [um [expr {-$dy}]]}
-    select clear
-    foreach key {diff poly} {
-        lassign [dict get $piece $key] x1 y1 x2 y2
-        dict set piece $key [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] \
-            [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
-    }
-
-    # Source and drain stripes, drain first as generated
-    set stripes {}
-    set nf [dict get $piece nf]
-    set left [lindex [dict get $piece diff] 0]
-    for {set k 0} {$k <= $nf} {incr k} {
-        set index [expr {[dict get $piece flip] ? $nf - $k : $k}]
-        set role [expr {$index % 2 == 0 ? "drain" : "source"}]
-        lappend stripes [list [expr {$left + 0.145 + $k * [dict get $piece pitch]}] \
-            [dict get $piece $role]]
-    }
-    dict set piece stripes $stripes
-    return $piece
 }
 
 # Build one row of pieces, given as {name device fingers flip} in order
@@ -644,19 +546,11 @@ proc ota_main::draw {} {
     set nf [expr {[dict get $devices M1 nf] / 4}]
     set quad_top {{DQ0 DM1} {M1_0 M1} {M2_0 M2} {M2_1 M2} {M1_1 M1} {DQ1 DM1}}
     set quad_bottom {{DQ2 DM1} {M2_2 M2} {M1_2 M1} {M1_3 M1} {M2_3 M2} {DQ3 DM1}}
-    set specs {}
-    foreach item $quad_top {
-        lappend specs [list {*}$item [expr {[string match D* [lindex $item 1]] ? $dummy_fingers : $nf}] 0]
-    }
-    set row_quad1 [row "input pair, upper half" inter $specs $y n vss]
+    set row_quad1 [row "input pair, upper half" inter [quad_specs $quad_top $nf] $y n vss]
     set y [expr {[dict get $row_quad1 bottom] - $poly_zone - $space}]
     set tap_quad $y
     set y [expr {$y - $tap_height - $space - $poly_zone}]
-    set specs {}
-    foreach item $quad_bottom {
-        lappend specs [list {*}$item [expr {[string match D* [lindex $item 1]] ? $dummy_fingers : $nf}] 0]
-    }
-    set row_quad2 [row "input pair, lower half" inter $specs $y s vss]
+    set row_quad2 [row "input pair, lower half" inter [quad_specs $quad_bottom $nf] $y s vss]
     set far2_top [expr {[dict get $row_quad2 bottom] - $gate_zone - $space}]
 
     # Place the tail
