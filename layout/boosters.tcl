@@ -438,26 +438,6 @@ proc boosters::bar {piece} {
         [expr {$px2 + 0.06}] [expr {$py1 - 0.03 + $bar_height}]]
 }
 
-# Tap band of diffusion, contacts, local interconnect and, unless told otherwise, metal1
-proc boosters::tap {kind x1 y1 x2 y2 {metal 1}} {
-    if {$kind eq "n"} {
-        set diffusion nsubstratendiff
-        set contact nsubstratencontact
-    } else {
-        set diffusion psubstratepdiff
-        set contact psubstratepcontact
-    }
-    rect $diffusion $x1 $y1 $x2 $y2
-    rect $contact [expr {min($x1, $x2) + 0.12}] [expr {min($y1, $y2) + 0.12}] \
-        [expr {max($x1, $x2) - 0.12}] [expr {max($y1, $y2) - 0.12}]
-    rect locali $x1 $y1 $x2 $y2
-    if {$metal} {
-        rect mcon [expr {min($x1, $x2) + 0.12}] [expr {min($y1, $y2) + 0.12}] \
-            [expr {max($x1, $x2) - 0.12}] [expr {max($y1, $y2) - 0.12}]
-        rect metal1 $x1 $y1 $x2 $y2
-    }
-}
-
 # One strap line across a row, given as items {role mode owners extras side}. Mode half draws
 # the role on each side of the axis and edge does the same out to the rings, while full draws
 # one segment across the axis and span one from edge to edge. Mode cross draws the given side's
@@ -944,14 +924,14 @@ proc boosters::draw {name} {
     }
     set ring_kind_a [expr {$kind_a eq "p" ? "n" : "p"}]
     set ring_kind_b [expr {$kind_b eq "p" ? "n" : "p"}]
-    tap $ring_kind_a [expr {-$ring_outer}] [expr {$ring_a_top - $ring_width}] $ring_outer $ring_a_top
+    tap $ring_kind_a [expr {-$ring_outer}] [expr {$ring_a_top - $ring_width}] $ring_outer $ring_a_top 1
     tap $ring_kind_a [expr {-$ring_outer}] $ring_a_bottom $ring_outer \
-        [expr {$ring_a_bottom + $ring_width}]
+        [expr {$ring_a_bottom + $ring_width}] 1
     foreach side {-1 1} {
         tap $ring_kind_a [expr {$side * $ring_inner}] $ring_a_bottom [expr {$side * $ring_outer}] \
-            $ring_a_top
+            $ring_a_top 1
         tap $ring_kind_b [expr {$side * $ring_inner}] $ring_b_bottom [expr {$side * $ring_outer}] \
-            [expr {[dict get $row_b top] + $cover_top}]
+            [expr {[dict get $row_b top] + $cover_top}] 1
     }
 
     # Close row B with a stripe under its tracks, on local interconnect only so the gate spurs
@@ -959,7 +939,7 @@ proc boosters::draw {name} {
     tap $ring_kind_b [expr {-$ring_outer}] [expr {[dict get $row_b top] + $cover_top - $ring_width}] \
         $ring_outer [expr {[dict get $row_b top] + $cover_top}] 0
     tap $ring_kind_b [expr {-$ring_outer}] $ring_b_bottom $ring_outer \
-        [expr {$ring_b_bottom + $ring_width}]
+        [expr {$ring_b_bottom + $ring_width}] 1
 
     # Pick strap positions for the cascode output, the folding node and the sensor supply
     set x_out [centre [find $row_b [device cascode_b 1]]]

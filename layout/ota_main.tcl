@@ -387,26 +387,6 @@ proc ota_main::slots {row roles rail_left rail_right {cover 0.0}} {
     return $result
 }
 
-# Tap band: diffusion, contacts and local interconnect, metal1 if asked
-proc ota_main::tap {kind x1 y1 x2 y2 {metal 0}} {
-    if {$kind eq "n"} {
-        set diffusion nsubstratendiff
-        set contact nsubstratencontact
-    } else {
-        set diffusion psubstratepdiff
-        set contact psubstratepcontact
-    }
-    rect $diffusion $x1 $y1 $x2 $y2
-    rect $contact [expr {min($x1, $x2) + 0.12}] [expr {min($y1, $y2) + 0.12}] \
-        [expr {max($x1, $x2) - 0.12}] [expr {max($y1, $y2) - 0.12}]
-    rect locali $x1 $y1 $x2 $y2
-    if {$metal} {
-        rect mcon [expr {min($x1, $x2) + 0.12}] [expr {min($y1, $y2) + 0.12}] \
-            [expr {max($x1, $x2) - 0.12}] [expr {max($y1, $y2) - 0.12}]
-        rect metal1 $x1 $y1 $x2 $y2
-    }
-}
-
 proc ota_main::ring {kind x1 y1 x2 y2} {
     variable ring_width
     tap $kind $x1 $y1 $x2 [expr {$y1 + $ring_width}] 1

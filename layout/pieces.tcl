@@ -4,7 +4,7 @@
 namespace eval pieces {
     variable unit 0.005
     variable staging 0.0
-    namespace export snap_um um set_box rect internal stage_box generate place
+    namespace export snap_um um set_box rect internal stage_box generate place tap
 }
 
 # Grid and paint helpers
@@ -115,4 +115,24 @@ proc pieces::place {piece x top} {
     }
     dict set piece stripes $stripes
     return $piece
+}
+
+# Tap band: diffusion, contacts and local interconnect, metal1 if asked
+proc pieces::tap {kind x1 y1 x2 y2 {metal 0}} {
+    if {$kind eq "n"} {
+        set diffusion nsubstratendiff
+        set contact nsubstratencontact
+    } else {
+        set diffusion psubstratepdiff
+        set contact psubstratepcontact
+    }
+    rect $diffusion $x1 $y1 $x2 $y2
+    rect $contact [expr {min($x1, $x2) + 0.12}] [expr {min($y1, $y2) + 0.12}] \
+        [expr {max($x1, $x2) - 0.12}] [expr {max($y1, $y2) - 0.12}]
+    rect locali $x1 $y1 $x2 $y2
+    if {$metal} {
+        rect mcon [expr {min($x1, $x2) + 0.12}] [expr {min($y1, $y2) + 0.12}] \
+            [expr {max($x1, $x2) - 0.12}] [expr {max($y1, $y2) - 0.12}]
+        rect metal1 $x1 $y1 $x2 $y2
+    }
 }
