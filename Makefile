@@ -8,7 +8,7 @@ CORNER ?= tt
 PYTHON ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists drawn layout layout-image test meas-test signoff sim op crossings mismatch plots clean
+.PHONY: all netlists layout layout-image schematic-images test meas-test signoff sim op crossings mismatch plots clean
 
 all: netlists
 	signoff sim signoff/decabo.toml sine --corner tt
@@ -16,13 +16,6 @@ all: netlists
 # leaf-cell netlists from xschem
 netlists:
 	tclsh flow/netlist.tcl build/xschem $(CELLS)
-
-# schematics typed by their generator, for the rebuilt check
-drawn:
-	mkdir -p build/drawn
-	$(PYTHON) xschem/draw_cells.py build/drawn
-	$(PYTHON) xschem/draw_bias.py build/drawn
-	$(PYTHON) xschem/draw_clkbuf.py build/drawn
 
 # drawn core from its Magic script, GDS under build/layout
 layout: netlists
@@ -36,11 +29,15 @@ layout: netlists
 layout-image: layout
 	$(PYTHON_EXE) doc/layout_image.py build/layout/core.gds doc/img/core_layout.png
 
+# pictures of the main leaf schematics for the documents
+schematic-images:
+	$(PYTHON) doc/schematic_image.py doc/img ota_main booster_n booster_p
+
 meas-test:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, whole
-signoff: netlists drawn layout
+signoff: netlists layout
 	@set -e; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config; \
