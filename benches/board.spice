@@ -1,9 +1,5 @@
 * Decabo clocked board
 
-* The deck defines the ideal sources vsupi, vcmi, p1i, p1ei, p2i, vinpi and vinni, and
-* places the stage as xdut.
-* Everything between them and the stage is here, as the ADC presents it.
-
 * supply, reference and clocks through their source impedances
 rsup vsupi vdd 1
 rvcm vcmi vcm 20

@@ -1,9 +1,5 @@
 * Decabo amplify-state board
 
-* The switches sit in the amplify state: p2 high, p1 and p1e low. Every loop is brought
-* out in a pair of nodes and joined by a probe (a zero-volt source and a zero current
-* source) whose AC parts the loop-gain deck switches on one at a time.
-
 * core on its schematic, with wire loads estimated from the extraction
 .include $ROOT/spice/core_open.spice
 .include $ROOT/benches/core_wires.spice

@@ -1,10 +1,5 @@
 * Decabo core wire loads for the linear benches
 
-* The linear benches run the core on its schematic, which has no wiring. These lumped loads
-* stand in for it, estimated from the extraction of the drawn core (signoff extract
-* signoff/core.toml core, 2026-12-25, ten Co units a side): each net's wiring capacitance to
-* ground and to the nets it does not couple to below, and the couplings that act as capacitors
-* of their own (bottom plates to top plates, input to input, output to output).
 .subckt core_wires vss inp inn outp outn csp csn cfp cfn f1 f2 s1 s2 gn1 gn2 gp1 gp2
 
 * Couplings across the array

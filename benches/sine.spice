@@ -10,5 +10,6 @@ xdut vdd 0 vinp vinn voutp voutn vcm p1 p1e p2 stage
 * common-mode control starts near its settled level
 .ic v(xdut.cmc)=0.77
 
+.include $ROOT/benches/sine_input.spice
 .include $ROOT/benches/sine_drive.spice
 .end

@@ -1,7 +1,5 @@
 * Decabo full-scale step drive
 
-* Sources, clocks and the run of the bench, shared with its numerical-floor twin.
-
 * supply and reference
 vsup vsupi 0 {vdd}
 vcmi vcmi 0 0.9

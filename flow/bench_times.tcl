@@ -1,9 +1,5 @@
 # Wall time of each bench run
 
-# usage: tclsh flow/bench_times.tcl RUNFOLDER
-# Prints, for every bench and corner of a finished signoff run, the seconds from its deck being
-# written to its last log, and the sum for each bench.
-
 set root [lindex $argv 0]
 set runs [lsort [glob -nocomplain -type d [file join $root spec * *]]]
 if {[llength $runs] == 0} {

@@ -1,10 +1,5 @@
 # Crossings of the specification's ranges
 
-# usage: tclsh flow/crossings.tcl [CORNER...]
-# Runs the shortest bench of each block once at every crossing and prints what signoff sim
-# says of it. A missed row is printed and the flow goes on; a bench that gives no figure
-# stops the flow.
-
 set config flow/crossings.toml
 set crossings {ss_hot_low ff_cold_high ff_hot_low ff_passives_high ss_passives_low}
 if {[llength $argv] > 0} {

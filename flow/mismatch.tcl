@@ -1,9 +1,5 @@
 # Mismatch runs on the drawn core
 
-# usage: tclsh flow/mismatch.tcl
-# Runs the step bench at ss_cold and the stage bench at tt on 30 fixed mismatch seeds, then prints
-# each sample's figures and the worst of them. A sample that printed no figures stops the flow.
-
 set config signoff/decabo.toml
 set samples 30
 set runs {step ss_cold {settle_ns vd_edge_up_v vd_edge_down_v} stage tt {gain_fit max_err_pct offset_mv}}

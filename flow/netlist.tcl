@@ -1,9 +1,5 @@
 # Leaf-cell netlists
 
-# usage: tclsh flow/netlist.tcl OUTDIR CELL...
-# Each cell is netlisted alone as a .subckt. Sub-cells never appear inside another cell's
-# netlist, because the sign-off tool loads every leaf cell from its own file.
-
 set outdir [lindex $argv 0]
 set cells [lrange $argv 1 end]
 if {$outdir eq "" || [llength $cells] == 0} {

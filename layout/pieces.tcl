@@ -1,6 +1,5 @@
 # Core layout drawing procedures
 
-# The block scripts of the core import these; a block's own wiring stays in its script.
 namespace eval pieces {
     variable unit 0.005
     variable staging 0.0

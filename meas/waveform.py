@@ -58,7 +58,7 @@ def _locate_bad_row(path, lines, width):
     return None
 
 
-def read_wrdata(path):
+def read_wrdata(path, scale="time"):
     path = Path(path)
 
     # Load text
@@ -83,8 +83,8 @@ def read_wrdata(path):
         raise MeasError(f"{path}: first line is not a header of vector names")
     if len(set(names)) != len(names):
         raise MeasError(f"{path}: repeated vector name in header '{' '.join(names)}'")
-    if "time" not in names:
-        raise MeasError(f"{path}: no 'time' column in header")
+    if scale not in names:
+        raise MeasError(f"{path}: no '{scale}' column in header")
 
     # Parse rows
     body = lines[1:]
@@ -107,12 +107,11 @@ def read_wrdata(path):
         row = int(np.argmin(finite))
         raise MeasError(f"{path}: line {row + 2}: value is not finite")
 
-    # Check time order
-    time = data[:, names.index("time")]
-    steps = np.diff(time)
+    # Check the order of the scale
+    steps = np.diff(data[:, names.index(scale)])
     if np.any(steps <= 0):
         row = int(np.argmax(steps <= 0)) + 1
-        raise MeasError(f"{path}: line {row + 2}: time does not increase")
+        raise MeasError(f"{path}: line {row + 2}: {scale} does not increase")
 
     return Waveform(path, names, data)
 

@@ -1,5 +1,10 @@
 * Decabo stage
 
+* sampling and top-plate gate sizes
+* The model's on-resistance deck sizes its gates from these too.
+.param sample_wn=80 sample_wp=160 sample_nfn=16 sample_nfp=16
+.param top_wn=10 top_wp=20 top_nfn=2 top_nfp=2
+
 * Stage as the ADC sees it, on the drawn core
 .subckt stage vdd vss vinp vinn voutp voutn vcm p1 p1e p2
 xring vdd vss vinp vinn voutp voutn vcm p1 p1e p2 topp topn csp csn cfp cfn cmc
@@ -31,17 +36,17 @@ xk2 p1e p1et p1eb vdd vss clkbuf
 xk3 p2 p2t p2b vdd vss clkbuf
 
 * sampling gates, P1
-xs1 vinp csp p1t p1b vdd vss tgate wn=80 wp=160 nfn=16 nfp=16
-xs2 vinp cfp p1t p1b vdd vss tgate wn=80 wp=160 nfn=16 nfp=16
-xs3 vinn csn p1t p1b vdd vss tgate wn=80 wp=160 nfn=16 nfp=16
-xs4 vinn cfn p1t p1b vdd vss tgate wn=80 wp=160 nfn=16 nfp=16
+xs1 vinp csp p1t p1b vdd vss tgate wn=sample_wn wp=sample_wp nfn=sample_nfn nfp=sample_nfp
+xs2 vinp cfp p1t p1b vdd vss tgate wn=sample_wn wp=sample_wp nfn=sample_nfn nfp=sample_nfp
+xs3 vinn csn p1t p1b vdd vss tgate wn=sample_wn wp=sample_wp nfn=sample_nfn nfp=sample_nfp
+xs4 vinn cfn p1t p1b vdd vss tgate wn=sample_wn wp=sample_wp nfn=sample_nfn nfp=sample_nfp
 
 * top plates to vcm and to each other, P1E
 * The short keeps the amplifier's inputs equal while it runs open loop, so only its own
 * offset drives the outputs during P1.
-xe1 topp vcm p1et p1eb vdd vss tgate wn=10 wp=20 nfn=2 nfp=2
-xe2 topn vcm p1et p1eb vdd vss tgate wn=10 wp=20 nfn=2 nfp=2
-xe3 topp topn p1et p1eb vdd vss tgate wn=10 wp=20 nfn=2 nfp=2
+xe1 topp vcm p1et p1eb vdd vss tgate wn=top_wn wp=top_wp nfn=top_nfn nfp=top_nfp
+xe2 topn vcm p1et p1eb vdd vss tgate wn=top_wn wp=top_wp nfn=top_nfn nfp=top_nfp
+xe3 topp topn p1et p1eb vdd vss tgate wn=top_wn wp=top_wp nfn=top_nfn nfp=top_nfp
 
 * flip-around, P2
 xa1 csp vcm p2t p2b vdd vss tgate wn=40 wp=80 nfn=8 nfp=8

@@ -1,5 +1,7 @@
 Transmission gate on-resistance
 
+.include $ROOT/spice/stage.spice
+
 * Power the gate fully on
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
@@ -11,7 +13,7 @@ eb bref 0 a 0 1
 vprobe b bref 1m
 
 * Sampling size
-x1 a b en enb vdd 0 tgate wn=80 wp=160 nfn=16 nfp=16
+x1 a b en enb vdd 0 tgate wn=sample_wn wp=sample_wp nfn=sample_nfn nfp=sample_nfp
 
 * Step a over the sampled range
 .dc va 0.7 1.1 0.1

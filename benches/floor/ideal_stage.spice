@@ -1,8 +1,5 @@
 * Ideal stage for the numerical floor
 
-* The same caps and clocks as the stage, with ideal switches and a one-pole amplifier of
-* 8.5 mS and 100 dB, so that whatever the spectrum or settling benches see beyond a
-* first-order response comes from the simulator and the measurement.
 .subckt stage_ideal vdd vss vinp vinn voutp voutn vcm p1 p1e p2
 
 * ideal switches, 1 ohm on

@@ -6,5 +6,6 @@ Decabo numerical floor, coherent sine on an ideal stage
 * ideal stage in place of the stage
 xdut vdd 0 vinp vinn voutp voutn vcm p1 p1e p2 stage_ideal
 
+.include $ROOT/benches/sine_input.spice
 .include $ROOT/benches/sine_drive.spice
 .end

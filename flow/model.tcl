@@ -1,0 +1,124 @@
+# Decabo model bench
+
+proc progress {text} {
+    puts stderr "model: $text"
+}
+
+proc fail {text} {
+    puts stderr "model: $text"
+    exit 1
+}
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_TEMP} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        fail "$name is not set; run this through signoff"
+    }
+}
+set root [pwd]
+set folder $::env(SIGNOFF_DIR)
+
+# ngspice reads $ROOT in the decks' includes from the environment
+set ::env(ROOT) $root
+set corner $::env(SIGNOFF_CORNER)
+
+proc slurp {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# name the core netlist that the runs simulate
+set cells [slurp $::env(SIGNOFF_NETLIST)]
+if {[regexp -line {^\* core, extracted} $cells]} {
+    progress "$corner: core extracted, other blocks on their schematics"
+} elseif {[regexp -line {^\.subckt core } $cells]} {
+    progress "$corner: core on its schematic"
+} else {
+    fail "$::env(SIGNOFF_NETLIST) holds no core"
+}
+
+# run one deck at this corner, on the cells that signoff supplies
+# The supplied netlist comes first, so ngspice keeps its core and ignores the one in
+# spice/core.spice (it warns of the redefinition).
+proc simulate {name deck} {
+    global root folder
+    set lines [split [slurp [file join $root $deck]] "\n"]
+    set run [open [file join $folder $name.sp] w]
+    puts $run [lindex $lines 0]
+    puts $run ".include \"$::env(SIGNOFF_HEADER)\""
+    puts $run ".include \"$::env(SIGNOFF_NETLIST)\""
+    puts $run [join [lrange $lines 1 end] "\n"]
+    close $run
+
+    progress "$name: ngspice $deck"
+    set start [clock seconds]
+    set status [catch {exec ngspice -b $name.sp -o $name.log 2>@1} message]
+    set log [slurp $name.log]
+    if {$status} {
+        fail "$name: ngspice failed ($message), see [file join $folder $name.log]"
+    }
+    foreach line [split $log "\n"] {
+        if {[regexp -nocase {^\s*(error|fatal)} $line]} {
+            fail "$name: $line"
+        }
+    }
+    progress "$name: done in [expr {[clock seconds] - $start}] s"
+}
+
+# run a script and pass its figures on
+proc figures {label args} {
+    if {[catch {exec {*}$args 2>@1} output]} {
+        fail "$label failed: $output"
+    }
+    puts $output
+}
+
+cd $folder
+
+# block simulations
+simulate sampling benches/model/sampling.spice
+simulate stage benches/stage.spice
+simulate gain benches/gain.spice
+simulate closed_loop benches/model/closed_loop.spice
+simulate step benches/step.spice
+simulate noise benches/noise.spice
+foreach file {sampling.txt stage.txt step.txt} {
+    if {![file exists $file]} {
+        fail "the block simulations wrote no $file"
+    }
+}
+
+# fit the parameters
+progress "fitting the parameters"
+figures "parameter fit" python3 [file join $root meas model.py] params --dir $folder \
+    --temp $::env(SIGNOFF_TEMP)
+
+# build the model
+if {[catch {exec iverilog -g2012 -o model.vvp [file join $root model decabo_stage.sv] \
+        [file join $root model decabo_tb.sv] 2>@1} message]} {
+    fail "iverilog failed: $message"
+}
+
+proc run_model {args} {
+    if {[catch {exec vvp -n model.vvp +params=decabo_stage.params {*}$args} message]} {
+        fail "vvp failed: $message"
+    }
+    progress [lindex [split $message "\n"] 0]
+}
+
+# 4096-sample coherent sine, noise on
+# 449 cycles is prime, so no harmonic up to the ninth folds onto the tone or DC.
+progress "model: 4096 samples, noise on"
+run_model +out=model_sine.txt +samples=4096 +cycles=449 +amplitude=0.4 +noise=1 +seed=1
+figures "model spectrum" python3 [file join $root meas model.py] spectrum --file model_sine.txt \
+    --cycles 449 --samples 4096
+
+# the sine bench's stimulus on transistors and on the model, noise off
+# Only typical carries the agreement row, and the transistor run takes about ten minutes.
+if {$corner eq "tt"} {
+    simulate sine benches/sine.spice
+    run_model +out=model_stimulus.txt +samples=64 +skip=4 +cycles=7 +amplitude=0.4 +noise=0
+    figures "model against transistors" python3 [file join $root meas model.py] gap \
+        --model model_stimulus.txt --dir $folder
+}
