@@ -10,6 +10,8 @@ vsetn setn 0 0.9
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 op
 
 * Tian's method at each break: one run with the series voltage probe, one with the
@@ -36,6 +38,7 @@ let tian = 2*(ac1.probe_i*ac2.probe_v - ac1.probe_v*ac2.probe_i) + ac1.probe_v +
 let loop_gain = -1/(1 - 1/tian)
 let loop_db = db(loop_gain)
 let loop_deg = 180/pi*cph(loop_gain)
+wrdata loop_main.txt loop_db loop_deg
 meas ac ugf_main_hz when loop_db=0 fall=1
 meas ac phase_main find loop_deg when loop_db=0 fall=1
 let pm_main_deg = 180 + phase_main
@@ -60,6 +63,7 @@ let tian = 2*(ac3.probe_i*ac4.probe_v - ac3.probe_v*ac4.probe_i) + ac3.probe_v +
 let loop_gain = -1/(1 - 1/tian)
 let loop_db = db(loop_gain)
 let loop_deg = 180/pi*cph(loop_gain)
+wrdata loop_boost_n.txt loop_db loop_deg
 meas ac ugf_boost_n_hz when loop_db=0 fall=1
 meas ac phase_boost_n find loop_deg when loop_db=0 fall=1
 let pm_boost_n_deg = 180 + phase_boost_n
@@ -84,6 +88,7 @@ let tian = 2*(ac5.probe_i*ac6.probe_v - ac5.probe_v*ac6.probe_i) + ac5.probe_v +
 let loop_gain = -1/(1 - 1/tian)
 let loop_db = db(loop_gain)
 let loop_deg = 180/pi*cph(loop_gain)
+wrdata loop_boost_p.txt loop_db loop_deg
 meas ac ugf_boost_p_hz when loop_db=0 fall=1
 meas ac phase_boost_p find loop_deg when loop_db=0 fall=1
 let pm_boost_p_deg = 180 + phase_boost_p
@@ -104,6 +109,7 @@ let tian = 2*(ac7.probe_i*ac8.probe_v - ac7.probe_v*ac8.probe_i) + ac7.probe_v +
 let loop_gain = -1/(1 - 1/tian)
 let loop_db = db(loop_gain)
 let loop_deg = 180/pi*cph(loop_gain)
+wrdata loop_cmfb.txt loop_db loop_deg
 meas ac ugf_cmfb_hz when loop_db=0 fall=1
 meas ac phase_cmfb find loop_deg when loop_db=0 fall=1
 let pm_cmfb_deg = 180 + phase_cmfb
@@ -128,6 +134,7 @@ let tian = 2*(ac9.probe_i*ac10.probe_v - ac9.probe_v*ac10.probe_i) + ac9.probe_v
 let loop_gain = -1/(1 - 1/tian)
 let loop_db = db(loop_gain)
 let loop_deg = 180/pi*cph(loop_gain)
+wrdata loop_boost_n_cm.txt loop_db loop_deg
 meas ac ugf_boost_n_cm_hz when loop_db=0 fall=1
 meas ac phase_boost_n_cm find loop_deg when loop_db=0 fall=1
 let pm_boost_n_cm_deg = 180 + phase_boost_n_cm
@@ -152,6 +159,7 @@ let tian = 2*(ac11.probe_i*ac12.probe_v - ac11.probe_v*ac12.probe_i) + ac11.prob
 let loop_gain = -1/(1 - 1/tian)
 let loop_db = db(loop_gain)
 let loop_deg = 180/pi*cph(loop_gain)
+wrdata loop_boost_p_cm.txt loop_db loop_deg
 meas ac ugf_boost_p_cm_hz when loop_db=0 fall=1
 meas ac phase_boost_p_cm find loop_deg when loop_db=0 fall=1
 let pm_boost_p_cm_deg = 180 + phase_boost_p_cm

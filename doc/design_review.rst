@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before circuit work by reviewers who had only the specification, the
 plan and the locked limits. They worked concrete cases by hand and ran no simulation. A second
-review of the plan added case S1, a review of its layout section added R12, and a reading of the
-first cut's netlists, benches and sign-off logs added D1 to D4. Each row gives the failing case, its severity, what the design
+review of the plan added case S1, a review of its layout and model sections added R9 to R12, and
+a reading of the first cut's netlists, benches and sign-off logs added D1 to D5. Each row gives the failing case, its severity, what the design
 does about it and the run that covers it. Runs named here are ``make sim`` or ``signoff run`` on
 the schematic unless the row says otherwise.
 
@@ -70,9 +70,49 @@ the schematic unless the row says otherwise.
      - Without the sampling gates' tracking distortion the model's SFDR would not match the
        transistors'.
      - Likely blocks model_agreement.
-     - Not built yet: the model is listed in signoff/pending with this term in its
-       description.
-     - model bench, when built.
+     - The model lags each plate behind the input by Rs (Cs + Cf + Cg(v)) + Ron(v) (Cs +
+       Cg(v)/4) + R_P1E (Cs + Cf), with Ron(v) from a DC sweep of the sampling gate and Cg(v),
+       the gates' own capacitance at the input, from an AC run of one side's sampling network.
+       The gates' capacitance changes by 0.85 pF over the input range at ss_cold and adds as
+       much lag change as Ron, so the term carries it.
+     - The model bench prints h2, h3 and h5 of both sides. At ss_cold the model with the
+       tracking term off gives h3 near -104 dBc against the transistors' -74.8 dBc, and with it
+       on -76.8 dBc (doc/verification.rst, model terms).
+   * - R9
+     - At tt the staircase error is a static bow whose cubic gives the sine's h3, which gain,
+       settling and tracking cannot explain.
+     - Blocks model_agreement.
+     - The amplify target carries e(vout), a fit to the staircase bench at the model's corner:
+       offset plus the odd terms up to the cubic, from the second read of each held level after
+       the two warm-up reads. The staircase climbs one way, so its even part is history that
+       the sine does not show (transistor h2 is -122 dBc at tt). At ss_cold, one sine run with
+       the input held at each sample from 60 ns into the period before gave 105.0 dB of SFDR
+       against 74.8 dB, so there the SFDR is tracking, not memory.
+     - The model at tt with e(vout) alone gives h3 0.6 dB from the transistors', and the whole
+       model's SFDR is within 0.2 dB of theirs (doc/verification.rst, model terms).
+   * - R10
+     - A lag of (Rs + Ron)(Cs + Cf) doubles the nonlinear part of the tracking term, and kT/C
+       written as 2kT(Cs + Cf) a side doubles the noise.
+     - Misleads the ss_cold model and costs sndr_model margin.
+     - Each plate has its own gate in the lag above. kT/C enters as kT/(Cs + Cf) a side, drawn
+       independently, 2kT(Cs + Cf)/Cf^2 differential at the output.
+     - tests/test_model.py: a DC input with noise on gives 2kT(Cs + Cf)/Cf^2 plus the
+       amplifier's noise within 5%, and a known lag gives its analytic error. The model bench
+       prints the h3 of its lag term and of the AC run of the whole sampling network on the
+       same sine: 0.6 dB apart at ss_cold.
+   * - R11
+     - The planned model fault moved the figures by about as much as the agreement window, and
+       the sampling size was typed in four places.
+     - Fails CI.
+     - The sampling and top-plate gate sizes are .params of the stage, used by the stage, the
+       model's sampling deck and the on-resistance cell bench. The bias resistor at twice its
+       length was worked first, on the model with the ss_cold parameters scaled as that slip
+       would scale them (slew a quarter, 132 to 33 V/us, tau doubled, 1.67 to 3.3 ns).
+       sndr_db stayed at 70.3 dB, because the sine's largest step between samples is 0.54 V. The
+       planted fault is the sampling widths' .param line losing a zero, written down first as
+       Ron ten times higher and sndr_db near 59 dB at ss_cold.
+     - ``signoff run signoff/decabo.toml --only faults``: sampling_gate_slip fails
+       sndr_model (56.7 dB, Ron at vcm 1175 ohm, doc/verification.rst).
    * - S1
      - At fast, 105 C and 1.71 V the high output at 1.3 V leaves 0.41 V for the top stack,
        less than its Vdsat, so gain and linearity fall at the swing ends while every locked
@@ -123,3 +163,13 @@ the schematic unless the row says otherwise.
        the pole at node cm away from the crossover.
      - loops bench at every corner and ``make crossings``: 70.3 degrees at worst over the
        corners (ff_hot) and 71.5 over the crossings (ff, -40 C, 1.89 V).
+   * - D5
+     - The leaf schematics were typed by three Python scripts as grids of devices joined by
+       net labels, so the circuit could not be read from the sheet and the scripts were the
+       real source.
+     - Degrades review and reuse.
+     - Every leaf cell is drawn in xschem with wires, supplies top to bottom and matched
+       devices side by side, with the reason for each size beside its device. The scripts and
+       their rebuilt checks are gone.
+     - One comparison of the sorted netlists before and after: equal device for device for all
+       seven cells (doc/verification.rst, drawn schematics).

@@ -25,6 +25,11 @@ def run_folder(root, bench, corner):
     return folder
 
 
+def netlist(folder):
+    cells = open(os.path.join(folder, "cells.spice")).read()
+    return "extracted core" if "* core, extracted" in cells else "schematic"
+
+
 def save(figure, name):
     path = os.path.join(os.path.dirname(os.path.abspath(__file__)), "img", name)
     figure.tight_layout()
@@ -36,7 +41,8 @@ def save(figure, name):
 def settling(root):
     figure, axes = plt.subplots(figsize=(7, 4))
     for corner in CORNERS:
-        wave = read_wrdata(os.path.join(run_folder(root, "step", corner), "step.txt"))
+        folder = run_folder(root, "step", corner)
+        wave = read_wrdata(os.path.join(folder, "step.txt"))
         time, vd = wave.time, wave["vd"]
 
         # error against the final value through each stretched phase
@@ -53,23 +59,59 @@ def settling(root):
     axes.set_ylabel("|error| of the differential output (V)")
     axes.set_ylim(1e-5, 3)
     axes.legend(fontsize=8, ncol=2)
-    axes.set_title("1.6 V step, schematic")
+    axes.set_title(f"1.6 V step, {netlist(folder)}")
     save(figure, "settling.png")
 
 
 def spectrum(root):
-    figure, axes = plt.subplots(figsize=(7, 4))
-    wave = read_wrdata(os.path.join(run_folder(root, "sine", "tt"), "sine.txt"))
+    figure, (left, right) = plt.subplots(1, 2, figsize=(9, 3.6), sharey=True)
+    folder = run_folder(root, "model", "tt")
+    wave = read_wrdata(os.path.join(folder, "sine.txt"))
     _, values = read_samples(wave)
-    power = power_spectrum(values[4:][-64:])
+    model = np.loadtxt(os.path.join(folder, "model_stimulus.txt"), ndmin=2)[:, 1]
+    for axes, samples, title in ((left, values[4:][-64:], f"transistors, {netlist(folder)}"),
+                                 (right, model, "model, noise off")):
+        power = power_spectrum(samples)
+        level = 10 * np.log10(power / power.max() + 1e-30)
+        axes.stem(np.arange(len(power)) * 10 / 64, level, bottom=-160, basefmt=" ")
+        axes.set_ylim(-160, 5)
+        axes.set_xlabel("frequency (MHz)")
+        axes.set_title(title, fontsize=10)
+    left.set_ylabel("dBc")
+    figure.suptitle("64 samples of a 1.09375 MHz, 1.6 Vpp output at tt", fontsize=11)
+    save(figure, "spectrum.png")
+
+
+def model_spectrum(root):
+    figure, axes = plt.subplots(figsize=(7, 3.6))
+    folder = run_folder(root, "model", "ss_cold")
+    samples = np.loadtxt(os.path.join(folder, "model_sine.txt"), ndmin=2)[:, 1]
+    power = power_spectrum(samples)
     level = 10 * np.log10(power / power.max() + 1e-30)
-    bins = np.arange(len(power))
-    axes.stem(bins * 10 / 64, level, bottom=-160, basefmt=" ")
-    axes.set_ylim(-160, 5)
+    axes.plot(np.arange(len(power)) * 10 / len(samples), level, linewidth=0.6)
+    axes.set_ylim(-140, 5)
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("dBc")
-    axes.set_title("64 samples of a 1.09375 MHz, 1.6 Vpp output at tt, schematic")
-    save(figure, "spectrum.png")
+    axes.set_title("Model at ss_cold, 4096 samples of a 1.0962 MHz, 1.6 Vpp output, noise on",
+                   fontsize=10)
+    save(figure, "model_spectrum.png")
+
+
+def loops(root):
+    figure, (magnitude, phase) = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
+    folder = run_folder(root, "loops", "tt")
+    for name in ("main", "boost_n", "boost_p", "cmfb", "boost_n_cm", "boost_p_cm"):
+        wave = read_wrdata(os.path.join(folder, f"loop_{name}.txt"), scale="frequency")
+        magnitude.semilogx(wave["frequency"], wave["loop_db"], label=name)
+        phase.semilogx(wave["frequency"], wave["loop_deg"], label=name)
+    magnitude.axhline(0, color="k", linewidth=0.8)
+    magnitude.set_ylabel("loop gain (dB)")
+    magnitude.set_ylim(-40, 120)
+    magnitude.legend(fontsize=8, ncol=3)
+    phase.set_ylabel("phase (deg)")
+    phase.set_xlabel("frequency (Hz)")
+    magnitude.set_title("Loop gains at tt, schematic with extracted wire loads", fontsize=10)
+    save(figure, "loops.png")
 
 
 def gain(root):
@@ -93,4 +135,6 @@ if __name__ == "__main__":
     root = sys.argv[1] if len(sys.argv) > 1 else "build/signoff/decabo"
     settling(root)
     spectrum(root)
+    model_spectrum(root)
     gain(root)
+    loops(root)
