@@ -4,8 +4,13 @@ proc progress {text} {
     puts stderr "model: $text"
 }
 
+# stop, with any run still going beside this one
 proc fail {text} {
+    global running
     puts stderr "model: $text"
+    foreach name [array names running] {
+        catch {exec kill {*}[pid [lindex $running($name) 0]]}
+    }
     exit 1
 }
 
@@ -38,10 +43,10 @@ if {[regexp -line {^\* core, extracted} $cells]} {
     fail "$::env(SIGNOFF_NETLIST) holds no core"
 }
 
-# run one deck at this corner, on the cells that signoff supplies
+# write one deck for this corner, on the cells that signoff supplies
 # The supplied netlist comes first, so ngspice keeps its core and ignores the one in
 # spice/core.spice (it warns of the redefinition).
-proc simulate {name deck} {
+proc prepare {name deck} {
     global root folder
     set lines [split [slurp [file join $root $deck]] "\n"]
     set run [open [file join $folder $name.sp] w]
@@ -50,20 +55,44 @@ proc simulate {name deck} {
     puts $run ".include \"$::env(SIGNOFF_NETLIST)\""
     puts $run [join [lrange $lines 1 end] "\n"]
     close $run
-
     progress "$name: ngspice $deck"
-    set start [clock seconds]
-    set status [catch {exec ngspice -b $name.sp -o $name.log 2>@1} message]
-    set log [slurp $name.log]
+}
+
+# check a finished run's exit status and log
+proc check {name status message start} {
+    global folder
     if {$status} {
         fail "$name: ngspice failed ($message), see [file join $folder $name.log]"
     }
-    foreach line [split $log "\n"] {
+    foreach line [split [slurp $name.log] "\n"] {
         if {[regexp -nocase {^\s*(error|fatal)} $line]} {
             fail "$name: $line"
         }
     }
     progress "$name: done in [expr {[clock seconds] - $start}] s"
+}
+
+proc simulate {name deck} {
+    prepare $name $deck
+    set start [clock seconds]
+    set status [catch {exec ngspice -b $name.sp -o $name.log 2>@1} message]
+    check $name $status $message $start
+}
+
+# start a long run beside the others; finish collects it
+proc launch {name deck} {
+    global running
+    prepare $name $deck
+    set running($name) [list [open "|ngspice -b $name.sp -o $name.log 2>@1" r] [clock seconds]]
+}
+
+proc finish {name} {
+    global running
+    lassign $running($name) channel start
+    read $channel
+    set status [catch {close $channel} message]
+    unset running($name)
+    check $name $status $message $start
 }
 
 # run a script and pass its figures on
@@ -75,6 +104,13 @@ proc figures {label args} {
 }
 
 cd $folder
+
+# the sine bench's stimulus on transistors, beside the block simulations
+# Only typical carries the agreement row, and this run takes about ten minutes.
+set compare [expr {$corner eq "tt"}]
+if {$compare} {
+    launch sine benches/sine.spice
+}
 
 # block simulations
 simulate sampling benches/model/sampling.spice
@@ -109,15 +145,14 @@ proc run_model {args} {
 
 # 4096-sample coherent sine, noise on
 # 449 cycles is prime, so no harmonic up to the ninth folds onto the tone or DC.
-progress "model: 4096 samples, noise on"
+progress "4096 samples, noise on"
 run_model +out=model_sine.txt +samples=4096 +cycles=449 +amplitude=0.4 +noise=1 +seed=1
 figures "model spectrum" python3 [file join $root meas model.py] spectrum --file model_sine.txt \
     --cycles 449 --samples 4096
 
-# the sine bench's stimulus on transistors and on the model, noise off
-# Only typical carries the agreement row, and the transistor run takes about ten minutes.
-if {$corner eq "tt"} {
-    simulate sine benches/sine.spice
+# the same stimulus on the model, noise off, against the transistors
+if {$compare} {
+    finish sine
     run_model +out=model_stimulus.txt +samples=64 +skip=4 +cycles=7 +amplitude=0.4 +noise=0
     figures "model against transistors" python3 [file join $root meas model.py] gap \
         --model model_stimulus.txt --dir $folder
