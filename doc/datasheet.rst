@@ -8,150 +8,6 @@ during P2, so the differential output is twice the sampled input. It drives 1 pF
 next stage and settles to 0.05% well inside the 46 ns amplify phase. It uses SKY130 1.8 V devices
 and runs from 1.71 to 1.89 V over -40 to 105 C.
 
-Ports
------
-
-.. list-table::
-   :header-rows: 1
-
-   * - Port
-     - Direction
-     - Description
-   * - vdd, vss
-     - supply
-     - 1.71 to 1.89 V, one domain
-   * - vinp, vinn
-     - in
-     - common mode vcm, full scale +-0.4 V differential
-   * - voutp, voutn
-     - out
-     - common mode vcm, full scale +-0.8 V differential, 1 pF load a side
-   * - vcm
-     - in
-     - 0.9 V reference from the ADC; sets input, output and amplifier input common mode
-   * - p1, p1e, p2
-     - in
-     - non-overlapping clocks, levels vss and vdd
-
-In each 100 ns period, counted from the rise of p1, p1 is high from 0 to 50 ns, p1e from 0 to
-49 ns and p2 from 52 to 98 ns. The input is sampled at the fall of p1e. The output is valid 0.5 ns
-before p2 falls. There is no output reset: the amplifier runs open loop during P1 with its inputs
-tied together, and each amplify phase starts from where P1 left the outputs.
-
-Performance
------------
-
-Figures from ``signoff run signoff/decabo.toml`` as ``make test`` ran it in the CI run of
-2026-12-25 that started at 15:26 UTC. Rows marked
-extracted core ran the core extracted from its layout and the rest of the stage on its schematic.
-The other rows ran the linear benches on the schematic with the wire loads of the extraction.
-Corners: tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C, passives high), ff_hot (1.89 V, 105 C,
-passives low). The last three rows are the project's own, at crossings of the ranges.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Limit
-     - tt
-     - ss_cold
-     - ff_hot
-   * - settling of a 1.6 V step to 0.05% (ns), extracted core
-     - at most 40 (20 stretch)
-     - 16.9
-     - 23.4
-     - 12.4
-   * - SFDR, 1.09375 MHz, 1.6 Vpp, 64 samples (dB), extracted core
-     - at least 66 (72 stretch)
-     - 83.8
-     - 74.8
-     - 108.3
-   * - lowest DC gain over +-0.8 V (dB)
-     - at least 80
-     - 102.4
-     - 104.6
-     - 94.8
-   * - phase margin, main loop (deg)
-     - at least 60
-     - 83.5
-     - 84.3
-     - 82.0
-   * - phase margin, booster_n and booster_p (deg)
-     - at least 45
-     - 80.0, 69.9
-     - 79.7, 71.8
-     - 80.0, 68.2
-   * - phase margin, output common mode (deg)
-     - at least 45
-     - 99.7
-     - 96.8
-     - 104.9
-   * - phase margin, booster_n and booster_p common mode (deg)
-     - at least 45
-     - 72.3, 61.3
-     - 75.3, 61.9
-     - 70.3, 59.7
-   * - start-up from a 1 us supply ramp (us), extracted core
-     - at most 5
-     - 1.90
-     - 2.60
-     - 1.70
-   * - largest error of the staircase, offset removed (% of 1.6 V), extracted core
-     - 0.05 at tt, 0.1 elsewhere
-     - 0.0075
-     - 0.0068
-     - 0.0102
-   * - input-referred offset, sigma of 30 seeds (mV), extracted core
-     - at most 3
-     - 1.54
-     -
-     -
-   * - dynamic range, estimate from .noise plus kT/C (dB)
-     - at least 68
-     - 69.2
-     -
-     -
-   * - power at 10 MS/s (mW), extracted core
-     - at most 6
-     - 4.94
-     -
-     -
-   * - DC gain at 1.71 V, ff, 105 C (dB)
-     - at least 80
-     -
-     -
-     - 81.3
-   * - SFDR at 1.71 V, ff, 105 C (dB), extracted core
-     - at least 66
-     -
-     -
-     - 83.4
-   * - settling at 105 C, ss, 1.71 V (ns), extracted core
-     - at most 40
-     -
-     - 20.7
-     -
-
-The dynamic range is an estimate: ngspice has no periodic noise analysis and its devices make no
-noise in a transient, so the figure adds the .noise of the amplify state (1 kHz to 10 GHz,
-2.18e-8 V2 at the output at tt, with the extraction's wire loads) to the kT/C of Cs and Cf
-carried to the output (2kT(Cs+Cf)/Cf^2, 1.66e-8 V2). Of the amplifier's part the sinks give 33%,
-the input pair 29%, the top sources 23% and the switches of the amplify state 3%, as the noise
-bench prints them.
-
-The real-number model and its two rows (SNDR at ss_cold and the model's SFDR against the
-transistors') are not built yet, and the stretch row settling_fast is missed (23.4 ns at ss_cold
-against 20). signoff/pending lists them.
-
-.. image:: img/settling.png
-
-.. image:: img/spectrum.png
-
-.. image:: img/gain.png
-
-The plots are written by doc/plots.py from the sign-off run above (``make plots``), with the
-core extracted.
-
 Blocks
 ------
 
@@ -197,6 +53,15 @@ Blocks
        (2.5 pF) a side, which sets the noise bandwidth of the amplify phase
      -
 
+The leaf cells are xschem schematics under xschem/, with the reason for each size beside its
+device. The amplifier and its two boosters are shown below (``make schematic-images``).
+
+.. image:: img/ota_main.png
+
+.. image:: img/booster_n.png
+
+.. image:: img/booster_p.png
+
 Layout
 ------
 
@@ -236,6 +101,378 @@ biases run on spines at the left edge. The array's bottom plates and vss leave a
 
 The picture is drawn from the GDS by doc/layout_image.py (``make layout-image``).
 
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.71 to 1.89 V, one domain
+   * - vinp, vinn
+     - in
+     - common mode vcm, full scale +-0.4 V differential
+   * - voutp, voutn
+     - out
+     - common mode vcm, full scale +-0.8 V differential, 1 pF load a side
+   * - vcm
+     - in
+     - 0.9 V reference from the ADC; sets input, output and amplifier input common mode
+   * - p1, p1e, p2
+     - in
+     - non-overlapping clocks, levels vss and vdd
+
+Timing
+------
+
+The stage runs at 10 MS/s. Each 100 ns period is counted from the rise of p1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock
+     - High from (ns)
+     - High until (ns)
+     - Use
+   * - p1
+     - 0
+     - 50
+     - sampling gates, input to the bottom plates of Cs and Cf
+   * - p1e
+     - 0
+     - 49
+     - top plates to vcm and to each other; the input is sampled at its fall
+   * - p2
+     - 52
+     - 98
+     - amplify: Cs to vcm, Cf to its output; the output is valid 0.5 ns before p2 falls
+
+Edges are 0.2 ns through 50 ohm at the benches. There is no output reset. The amplifier runs open
+loop during P1 with its inputs tied together, and each amplify phase starts from where P1 left the
+outputs.
+
+Performance
+-----------
+
+Figures from ``signoff run signoff/decabo.toml`` as ``make test`` ran it in the CI run of
+2026-12-25 that started at 18:22 UTC, which ended ``SIGNOFF PASS``. Each figure names its source.
+Extracted core means the core extracted from its layout with the rest of the stage on its
+schematic. Schematic means the linear benches on the schematic with the wire loads of the
+extraction. Model means the real-number model with the parameters that its block simulations gave
+at that corner. Corners: tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C, passives high), ff_hot (1.89 V,
+105 C, passives low). The model at ff_hot is not in CI. Its figure is from ``signoff sim
+signoff/decabo.toml model --corner ff_hot`` on the same commit. The last three rows are the
+project's own, at crossings of the ranges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - settling of a 1.6 V step to 0.05% (ns), extracted core
+     - at most 40 (20 stretch)
+     - 16.9
+     - 23.4
+     - 12.4
+   * - SFDR, 1.09375 MHz, 1.6 Vpp, 64 samples (dB), extracted core
+     - at least 66 (72 stretch)
+     - 83.8
+     - 74.8
+     - 108.3
+   * - lowest DC gain over +-0.8 V (dB), schematic
+     - at least 80
+     - 102.4
+     - 104.6
+     - 94.8
+   * - phase margin, main loop (deg), schematic
+     - at least 60
+     - 83.5
+     - 84.3
+     - 82.0
+   * - phase margin, booster_n and booster_p (deg), schematic
+     - at least 45
+     - 80.0, 69.9
+     - 79.7, 71.8
+     - 80.0, 68.2
+   * - phase margin, output common mode (deg), schematic
+     - at least 45
+     - 99.7
+     - 96.8
+     - 104.9
+   * - phase margin, booster_n and booster_p common mode (deg), schematic
+     - at least 45
+     - 72.3, 61.3
+     - 75.3, 61.9
+     - 70.3, 59.7
+   * - start-up from a 1 us supply ramp (us), extracted core
+     - at most 5
+     - 1.90
+     - 2.60
+     - 1.70
+   * - largest error of the staircase, offset removed (% of 1.6 V), extracted core
+     - 0.05 at tt, 0.1 elsewhere
+     - 0.0075
+     - 0.0068
+     - 0.0102
+   * - input-referred offset, sigma of 30 seeds (mV), extracted core
+     - at most 3
+     - 1.53
+     -
+     -
+   * - dynamic range, estimate from .noise plus kT/C (dB), schematic
+     - at least 68
+     - 69.2
+     -
+     -
+   * - power at 10 MS/s (mW), extracted core
+     - at most 6
+     - 4.94
+     -
+     -
+   * - SNDR of a 4096-sample sine, 1.6 Vpp, noise on (dB), model
+     - at least 62 at ss_cold
+     - 69.18
+     - 69.88
+     - 67.62
+   * - model's SFDR against the transistors' on the sine bench's stimulus (dB), model and
+       extracted core
+     - at most 3 at tt
+     - 0.13
+     -
+     -
+   * - DC gain at 1.71 V, ff, 105 C (dB), schematic
+     - at least 80
+     -
+     -
+     - 81.3
+   * - SFDR at 1.71 V, ff, 105 C (dB), extracted core
+     - at least 66
+     -
+     -
+     - 83.4
+   * - settling at 105 C, ss, 1.71 V (ns), extracted core
+     - at most 40
+     -
+     - 20.7
+     -
+
+The dynamic range is an estimate: ngspice has no periodic noise analysis and its devices make no
+noise in a transient, so the figure adds the .noise of the amplify state (1 kHz to 10 GHz,
+2.18e-8 V2 at the output at tt, with the extraction's wire loads) to the kT/C of Cs and Cf
+carried to the output (2kT(Cs+Cf)/Cf^2, 1.66e-8 V2). Of the amplifier's part the sinks give 33%,
+the input pair 29%, the top sources 23% and the switches of the amplify state 3%, as the noise
+bench prints them.
+
+The stretch row settling_fast is missed (23.4 ns at ss_cold against 20), and signoff/pending
+lists it. The stretch row sfdr_high is met (74.8 dB against 72).
+
+Curves
+------
+
+doc/plots.py writes these from the sign-off run above (``make plots``). Each title names its
+source.
+
+.. image:: img/settling.png
+
+The settling plot shows the error of the differential output through both stretched amplify
+phases of the step bench at each corner, against the 0.8 mV band and the 40 ns row.
+
+.. image:: img/spectrum.png
+
+.. image:: img/model_spectrum.png
+
+At tt the transistors and the model agree on the sine bench's stimulus, and h3 sets both. At
+ss_cold the model's 4096-sample sine with noise on shows the noise floor that sets its SNDR and the
+h3 of the sampling gates' tracking.
+
+.. image:: img/gain.png
+
+.. image:: img/loops.png
+
+Model
+-----
+
+model/decabo_stage.sv is a real-number SystemVerilog model of the stage. It steps once a sample
+and runs in Icarus (``iverilog -g2012``) with the testbench model/decabo_tb.sv. Its parameters
+come from block simulations that the model bench runs at its corner (doc/verification.rst, model),
+and the model reads them from a file that must name every parameter and end with ``end``.
+
+Each sample goes through these steps:
+
+- Sampling. Each plate lags the input by Rs (Cs + Cf + Cg(v)) + Ron(v) (C + Cg(v)/4) + R_P1E
+  (Cs + Cf) times dv/dt, where C is that plate's capacitor, Rs the 100 ohm source, Ron(v) the
+  sampling gate's on-resistance and Cg(v) the capacitance that the side's two gates add at the
+  input, both quartics about vcm. R_P1E is the top-plate gate seen by the differential half
+  (a third of one gate). kT/C noise enters as an input-referred variance of kT/(Cs + Cf) on each
+  side, drawn independently, which gives 2kT(Cs + Cf)/Cf^2 at the output.
+- Amplify. The target is (1 + Cs/Cf) times the sampled input and the offset, plus the gain
+  error -vout/(A(vout) beta) from the open-loop gain and the static error e(vout), the odd part
+  of the clocked staircase's error to the cubic.
+- Dynamics. From the previous output the stage slews at the measured rate until the error is
+  within slew times tau, then settles with the closed-loop time constant tau for the rest of the
+  45.5 ns amplify phase.
+- Read. The amplifier's integrated output noise from .noise is added.
+
+Noise draws come from a fixed seed (``+seed=N``). The model's parameters at each corner are below,
+from the same runs as the performance table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter or figure
+     - Printed as
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Ron at vcm (ohm)
+     - ron_vcm_ohm
+     - 28.9
+     - 92.4
+     - 20.1
+   * - Ron change, 0.7 to 1.1 V (ohm)
+     - ron_change_ohm
+     - 30.8
+     - 76.2
+     - 13.1
+   * - gate capacitance change, 0.7 to 1.1 V (pF)
+     - cg_change_pf
+     - 0.43
+     - 0.85
+     - 0.11
+   * - top-plate gate, differential half (ohm)
+     - r_top_ohm
+     - 77.0
+     - 249.7
+     - 53.6
+   * - Cs = Cf (pF)
+     - cs_pf
+     - 1.027
+     - 1.164
+     - 0.899
+   * - largest static bow over +-0.8 V (uV)
+     - bow_uv
+     - 120
+     - 89
+     - 185
+   * - offset, input-referred (mV)
+     - offset_mv
+     - -0.012
+     - -0.001
+     - -0.004
+   * - lowest open-loop gain (dB)
+     - min_gain_db
+     - 102.4
+     - 104.6
+     - 94.8
+   * - beta
+     - beta
+     - 0.405
+     - 0.414
+     - 0.395
+   * - closed-loop bandwidth (MHz)
+     - bandwidth_mhz
+     - 114.5
+     - 95.3
+     - 143.4
+   * - GBW, bandwidth over beta (MHz)
+     - gbw_mhz
+     - 282.6
+     - 230.4
+     - 362.9
+   * - closed-loop time constant (ns)
+     - tau_ns
+     - 1.39
+     - 1.67
+     - 1.11
+   * - differential slew rate, slower direction (V/us)
+     - slew_v_per_us
+     - 194.7
+     - 132.2
+     - 286.3
+   * - amplifier output noise (uV2)
+     - amp_noise_uv2
+     - 21789
+     - 15686
+     - 32824
+   * - kT/C at the output, 2kT(Cs+Cf)/Cf^2 (uV2)
+     - ktc_noise_uv2
+     - 16141
+     - 11059
+     - 23237
+   * - SNDR, 4096 samples, noise on (dB)
+     - sndr_db
+     - 69.18
+     - 69.88
+     - 67.62
+   * - SFDR, 4096 samples, noise on (dB)
+     - sfdr_db
+     - 84.33
+     - 77.05
+     - 91.66
+
+At tt the model's SFDR on the sine bench's stimulus is within 0.13 dB of the transistors', and
+both are set by h3 of the static bow (-83.97 against -83.84 dBc). At ss_cold the sampling gates'
+tracking sets it. The model's h3 there is -76.8 dBc against the transistors' -74.8 dBc.
+
+To run the model on its own, fit a parameter file from a model run and call Icarus:
+
+.. code-block:: sh
+
+   signoff sim signoff/decabo.toml model --corner ss_cold
+   iverilog -g2012 -o model.vvp model/decabo_stage.sv model/decabo_tb.sv
+   vvp -n model.vvp +params=build/signoff/decabo.sim.model/spec/model/ss_cold/decabo_stage.params \
+       +out=run.txt +samples=4096 +cycles=449 +amplitude=0.4 +noise=1 +seed=1
+
+The testbench takes a sine (``+samples``, ``+cycles``, ``+amplitude`` in volts differential at the
+input, ``+skip`` warm-up samples), a DC input (``+dc``) or a file of samples (``+stimulus``, one
+line of vinp, vinn and their slopes each), and writes the differential input and output of each
+sample.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model port
+     - Type
+     - Description
+   * - sample
+     - logic
+     - one sample on each rising edge
+   * - noise_on
+     - logic
+     - kT/C and amplifier noise on
+   * - seed
+     - int
+     - noise seed, read at the first sample
+   * - vinp, vinn
+     - real
+     - inputs at the sampling instant (V)
+   * - slope_p, slope_n
+     - real
+     - their slopes there (V/s)
+   * - voutp, voutn
+     - real
+     - outputs at the read, vcm plus and minus half the differential output (V)
+
+Integration notes
+-----------------
+
+- The stage has no output reset. By the end of P1 the outputs can stand 1.45 V differential away
+  from zero (worst of 30 mismatch seeds at ss_cold, core extracted), and the next amplify phase
+  recovers it within 25.7 ns at worst on those seeds.
+- vcm must hold 0.9 V with 20 ohm of source impedance; the P1E gates and the CMFB refresh draw
+  charge from it every period.
+- After the supply ramp, allow the start-up time above (2.6 us at ss_cold) before the samples are
+  valid.
+- The sampling gates' size is one set of .params at the top of spice/stage.spice. A change there
+  reaches the stage, the model's sampling deck and the on-resistance cell bench together.
+
 Changes from the original technique
 -----------------------------------
 
@@ -262,14 +499,9 @@ gain"). Carrying it to a 1.8 V supply on SKY130 changed the following.
   largest noise term to a minor one.
 - The switches are lvt transmission gates. Standard devices leave a dead zone near mid-supply at
   ss_cold and 1.71 V.
-
-Integration notes
------------------
-
-- The stage has no output reset. By the end of P1 the outputs can stand 1.45 V differential away
-  from zero (worst of 30 mismatch seeds at ss_cold, core extracted), and the next amplify phase
-  recovers it within 25.7 ns at worst on those seeds.
-- vcm must hold 0.9 V with 20 ohm of source impedance; the P1E gates and the CMFB refresh draw
-  charge from it every period.
-- After the supply ramp, allow the start-up time above (2.3 us at ss_cold) before the samples are
-  valid.
+- Each output carries Co of 2.5 pF (ten MIM units). At 1.8 V the headroom forces a noise factor
+  near 4 on the amplifier, and its output noise falls with the load, so Co keeps the dynamic range
+  above 68 dB. The amplifier's gm was scaled up with it to hold the settling.
+- The main amplifier's sinks are split into a fixed part on vbn and a part on cmc (360 and
+  220 uA at tt), so the common-mode loop steers about a third of the sink current and its gain
+  stays moderate.

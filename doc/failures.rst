@@ -102,3 +102,45 @@ Sine bench over its run limit on the extracted core
     every bench running at once, the tt and 1.71 V runs passed the bench's 10 minute limit and
     SFDR gave no value. Fix: run limits from the times measured with the extracted core (sine
     20 minutes, start-up 12, stage and step 6).
+
+Closed-loop response flat to 10 GHz
+    The model's first closed-loop deck drove a voltage in series with the amplifier's outputs
+    and read the amplifier's own output node. That node followed the injection at every
+    frequency, because the amplifier's output is a current source, and the -3 dB point was
+    never reached. Fix: inject a differential current at the outputs, whose response is flat at
+    1/(gm beta) up to the closed-loop poles, and take the bandwidth 3 dB below its 1 MHz value.
+
+Model's tracking term 5 dB short at ss_cold
+    With Ron(v) alone in the sampling lag the model gave h3 of -79.8 dBc at ss_cold against
+    the transistors' -74.8 dBc. An AC run of one side's sampling network showed the gates' own
+    capacitance at the input changing by 0.85 pF over the input range, adding as much lag
+    change through the 100 ohm source as Ron does. Fix: the lag carries Cg(v) on the input node
+    and a quarter of it on each plate, from the same deck. The term now lies within 0.6 dB of
+    the whole network at ss_cold.
+
+Static bow fitted to start-up and history
+    The first fit of e(vout) took every held read of the staircase, including the two warm-up
+    reads, and all terms to the cubic. The first level's reads still drift by 30 uV at tt, and
+    the staircase's even part, which the sine does not show, gave the model an h2 of -95 dBc.
+    With e(vout) alone the model's h3 sat 1.2 dB from the transistors'. Fix: skip the warm-up
+    reads as the stage bench does, and keep the offset and the odd terms (0.6 dB).
+
+Model decks outside signoff's environment
+    Decks that the model bench writes include bench files through $ROOT, which ngspice reads
+    from the environment, and the first run stopped there. Runs of the same decks by hand gave
+    Ron 3.5% low, because they missed the .spiceinit that signoff points ngspice at
+    (ngbehavior=hsa). Fix: the bench sets ROOT and runs ngspice in signoff's own environment;
+    a deck run by hand needs SPICE_USERINIT_DIR set to the run's spice folder.
+
+Model bench last in the run
+    Signoff starts the benches in the order of the rows, and the model rows come last. In the
+    first CI run with the model, its tt run, with the transistor sine after the block
+    simulations, ended the spec checks 10 minutes after the rest had started, and make test
+    took 28 minutes. Fix: the transistor sine runs beside the block simulations.
+
+Bias resistor fault that would not fail
+    The first model fault considered was the bias generator's resistor at twice its length.
+    Worked on the model with the ss_cold parameters scaled as that slip scales them, it left
+    sndr_db at 70.3 dB, because the sine's largest step between samples (0.54 V) still slews and
+    settles in the phase. Fix: the planted fault is the sampling gates' widths at a tenth, which
+    the model carries through Ron and Cg.

@@ -11,18 +11,19 @@ Sign-off run
 ------------
 
 ``signoff run signoff/decabo.toml`` as ``make test`` ran it in the CI run of 2026-12-25 that
-started at 15:26 UTC, on a clean clone, ended ``SIGNOFF OPEN``: 18 of 20 rows met at tt, ss_cold
-and ff_hot, the two model rows open (signoff/pending), the planted fault caught. The clocked
-benches ran the extracted core. ``make test`` took 18 min on 8 cores, most of it the sine,
-offset and start-up benches on the extracted core. The datasheet gives its figures. The stretch
-row settling_fast is missed (23.4 ns at ss_cold, against 20) and sfdr_high is met (74.8 dB
-against 72). In the same run ``signoff run signoff/core.toml`` ended ``SIGNOFF PASS``.
+started at 18:22 UTC, on a clean clone, ended ``SIGNOFF PASS``: all 20 rows met at their corners,
+the two model rows included, and both planted faults caught. The clocked benches ran the extracted
+core. ``make test`` took 20 min (1183 s) on 8 cores, of which the spec checks of decabo.toml took
+15 min and its two faults 3 min. The datasheet gives its figures. The stretch row settling_fast
+is missed (23.4 ns at ss_cold, against 20) and sfdr_high is met (74.8 dB against 72). In the same
+run ``signoff run signoff/core.toml`` ended ``SIGNOFF PASS``.
 
-An earlier run of the same day (14:42 UTC), before the boosters' input pairs were interdigitated,
-gave the same figures to the digits shown except the offset sigma, 1.36 mV against 1.54 mV, and
-the common-mode margin of booster_n at ff_hot, 70.2 against 70.3 degrees. The
-interdigitated pairs renumber the extracted devices, so every seed draws a different mismatch,
-and a sigma from 30 samples moves by about 13% between such draws.
+The CI run of 15:26 UTC, before the model and the redrawn schematics, gave the same figures to the
+digits shown except the offset sigma, 1.54 mV against 1.53 mV. The redrawn sheets list the
+devices in another order, so each seed draws a different mismatch. An earlier run (14:42 UTC),
+before the boosters' input pairs were interdigitated, gave 1.36 mV for the same reason, and the
+common-mode margin of booster_n at ff_hot was 70.2 against 70.3 degrees. A sigma from 30 samples
+moves by about 13% between such draws.
 
 Operating point against the clocked stage
 -----------------------------------------
@@ -355,8 +356,10 @@ Sampling gates
 --------------
 
 The plan asked for under 100 ohm and under 20 ohm of change over 0.7 to 1.1 V at ss_cold. The lvt
-transmission gate (80 um n, 160 um p) gives 92 ohm and 66 ohm of change there. The change budget
-is not met; it was set for SFDR, which is 75.8 dB at ss_cold against the 66 dB row.
+transmission gate (80 um n, 160 um p) gives 92 ohm and 66 ohm of change there in 0.1 V steps (76
+ohm in the model's 10 mV steps, peaking at 0.95 V). The change budget is not met. It was set for
+SFDR, which is 74.8 dB at ss_cold against the 66 dB row, and the held-input run below shows that
+this SFDR is the gates' tracking distortion.
 
 Margin round before drawing
 ---------------------------
@@ -515,3 +518,317 @@ leaves 0.7 mW of margin.
 The combination of ss transistors, low passives, 1.71 V and 105 C is reached by ``make
 crossings`` through the row settling_hot. Settling there takes 22.9 ns, against 24.5 ns before
 the round (see the design failures for the wider cascodes tried first).
+
+Model
+-----
+
+The model bench (flow/model.tcl, the command bench model of signoff/decabo.toml) runs at the
+corners of its two rows, tt and ss_cold. Through the header and the cells that signoff supplies it
+runs the block simulations below, with the core extracted and the rest on its schematic, then fits
+the parameters (meas/model.py), runs model/decabo_stage.sv in Icarus and prints the figures. At tt
+it also runs the sine bench's own deck on transistors, beside the block simulations.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block simulation
+     - Deck
+     - Parameters
+   * - sampling gate DC sweep at its clock levels, 0.6 to 1.2 V
+     - benches/model/sampling.spice
+     - Ron(v), a quartic about vcm; the top-plate gate's resistance
+   * - AC of one side's sampling network at each input level, 1 MHz
+     - benches/model/sampling.spice
+     - Cg(v), the gates' capacitance at the input; the lag of the whole network for comparison
+   * - capacitors at 1 MHz
+     - benches/model/sampling.spice
+     - Cs, Cf
+   * - clocked staircase, 8 levels held 2 samples
+     - benches/stage.spice
+     - e(vout), offset and odd terms to the cubic
+   * - DC gain over the output range
+     - benches/gain.spice
+     - 1/A(vout), a quartic
+   * - closed-loop AC of the amplify configuration
+     - benches/model/closed_loop.spice
+     - tau from the -3 dB bandwidth, beta at 1 MHz
+   * - full-scale step with two stretched amplify phases
+     - benches/step.spice
+     - slew rate from 30% to 70% of the step, the slower direction
+   * - .noise of the amplify configuration
+     - benches/noise.spice
+     - the amplifier's output noise
+
+The figures below are from the CI run of 2026-12-25 that started at 18:22 UTC, except ff_hot,
+which no row needs and CI does not run. It is from ``signoff sim signoff/decabo.toml model
+--corner ff_hot`` on the same commit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter or figure
+     - Printed as
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Ron at vcm (ohm)
+     - ron_vcm_ohm
+     - 28.9
+     - 92.4
+     - 20.1
+   * - Ron change, 0.7 to 1.1 V (ohm)
+     - ron_change_ohm
+     - 30.8
+     - 76.2
+     - 13.1
+   * - gate capacitance change, 0.7 to 1.1 V (pF)
+     - cg_change_pf
+     - 0.43
+     - 0.85
+     - 0.11
+   * - top-plate gate, differential half (ohm)
+     - r_top_ohm
+     - 77.0
+     - 249.7
+     - 53.6
+   * - Cs = Cf (pF)
+     - cs_pf
+     - 1.027
+     - 1.164
+     - 0.899
+   * - largest static bow over +-0.8 V (uV)
+     - bow_uv
+     - 120
+     - 89
+     - 185
+   * - offset, input-referred (mV)
+     - offset_mv
+     - -0.012
+     - -0.001
+     - -0.004
+   * - lowest open-loop gain (dB)
+     - min_gain_db
+     - 102.4
+     - 104.6
+     - 94.8
+   * - beta
+     - beta
+     - 0.405
+     - 0.414
+     - 0.395
+   * - closed-loop bandwidth (MHz)
+     - bandwidth_mhz
+     - 114.5
+     - 95.3
+     - 143.4
+   * - GBW, bandwidth over beta (MHz)
+     - gbw_mhz
+     - 282.6
+     - 230.4
+     - 362.9
+   * - closed-loop time constant (ns)
+     - tau_ns
+     - 1.39
+     - 1.67
+     - 1.11
+   * - differential slew rate, slower direction (V/us)
+     - slew_v_per_us
+     - 194.7
+     - 132.2
+     - 286.3
+   * - amplifier output noise (uV2)
+     - amp_noise_uv2
+     - 21789
+     - 15686
+     - 32824
+   * - kT/C at the output, 2kT(Cs+Cf)/Cf^2 (uV2)
+     - ktc_noise_uv2
+     - 16141
+     - 11059
+     - 23237
+   * - SNDR, 4096 samples, noise on (dB)
+     - sndr_db
+     - 69.18
+     - 69.88
+     - 67.62
+   * - SFDR, 4096 samples, noise on (dB)
+     - sfdr_db
+     - 84.33
+     - 77.05
+     - 91.66
+
+Sampling lag against the whole network
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench prints the h3 that the model's lag term and the AC lag of the whole sampling network
+give on the model's 4096-sample sine (design review R10). At ss_cold they are -76.8 and -76.2 dBc,
+0.6 dB apart. At tt they are -97.5 and -98.7 dBc, 1.3 dB apart, which misses the 1 dB that the
+review asked for. It is a listed miss: at tt the tracking term is 13 dB under the static bow and
+moves the model's SFDR by under 0.5 dB. The gates' own capacitance matters as much as their
+resistance at ss_cold, where it changes by 0.85 pF over the input range. The first model, with
+Ron alone, gave an h3 of -79.8 dBc at ss_cold on its sine. Adding the gates' capacitance at the
+input took the lag term to -78.2 dBc, and the plate's share of its own gate (Cg/4) to -76.8 dBc.
+These were runs of ``signoff sim signoff/decabo.toml model --corner ss_cold`` on 2026-12-25
+between 17:17 and 17:29 UTC, while the model was built.
+
+Terms of the model
+~~~~~~~~~~~~~~~~~~
+
+Each row below reruns the model on the block simulations of the CI run above with some terms off,
+by ``tclsh flow/model_terms.tcl FOLDER TERM...`` on a copy of build/signoff/decabo/spec/model/tt
+or ss_cold. The 64-sample figures use the sine bench's stimulus with noise off, and the transistor
+figures are the sine bench's in the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Terms off
+     - Model SFDR, 64 samples (dB)
+     - Model h3 (dBc)
+     - Transistor h3 (dBc)
+   * - tt
+     - none
+     - 83.97
+     - -83.97
+     - -83.84
+   * - tt
+     - tracking, gain, noise (e(vout) alone)
+     - 84.46
+     - -84.46
+     - -83.84
+   * - ss_cold
+     - none
+     - 76.83
+     - -76.83
+     - -74.77
+   * - ss_cold
+     - tracking
+     - 103.94
+     - -103.94
+     - -74.77
+
+At tt the static bow alone gives h3 within 0.6 dB of the transistors', so the SFDR there is the
+bow (design review R9). At ss_cold the model without its tracking term misses the transistors' h3
+by 29 dB, and with it comes within 2.1 dB. The agreement row is at tt only.
+
+One sine run at ss_cold, ``signoff sim signoff/decabo.toml sine_held --corner ss_cold`` on
+2026-12-25 at 17:04 UTC with the core extracted, held each of the 64 input values from 60 ns into
+the period before its sample, through a 1 ns ramp while the sampling gates are off
+(benches/sine_held.spice). It keeps the history of the outputs and removes dv/dt at the sampling
+edge. SFDR rose from 74.8 to 105.0 dB (h3 -108.8, h5 -105.0 dBc), so the ss_cold SFDR is tracking,
+not memory.
+
+Model fault
+~~~~~~~~~~~
+
+The fault sampling_gate_slip drops a zero from the sampling widths in the stage's .param line, so
+every sampling gate is a tenth of its width. Before it was run, its effect was worked on the model
+with the ss_cold parameters and Ron scaled ten times: Ron near 920 ohm at vcm and sndr_db 59.2 dB,
+under the 62 dB row. The fault run gave Ron of 1175 ohm at vcm (the 0.5 um fingers lose more than
+a tenth of their conductance), 833 ohm of change, h3 of -57.0 dBc and sndr_db 56.7 dB, so
+sndr_model fails. The bias resistor at twice its length, the first candidate, was worked the same
+way and left sndr_db at 70.3 dB (design review R11).
+
+Drawn schematics
+----------------
+
+Every leaf cell was redrawn in xschem with wires (design review D5), and the scripts that had
+typed four of them went. Before and after, each cell was netlisted by ``make netlists``, its
+continuation lines joined, its comment lines dropped and its lines sorted. The two sorted
+netlists were equal for every cell, line for line, which covers the port order, each device's
+connections and every parameter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Devices
+     - Sorted netlists
+   * - ota_main
+     - 13
+     - equal
+   * - booster_n
+     - 20
+     - equal
+   * - booster_p
+     - 20
+     - equal
+   * - bias
+     - 45
+     - equal
+   * - cmfb
+     - 20
+     - equal
+   * - tgate
+     - 2
+     - equal
+   * - clkbuf
+     - 10
+     - equal
+
+``make schematic-images`` draws doc/img/ota_main.png, booster_n.png and booster_p.png from the
+sheets (doc/schematic_image.py, which needs the cairosvg package). The fault
+swapped_booster_pair was rebased on the new booster_n sheet, where its two input pins now sit on
+each other's gate wire.
+
+Benches and flows
+-----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Content
+   * - benches/board.spice
+     - everything between the deck's ideal sources (vsupi, vcmi, p1i, p1ei, p2i, vinpi,
+       vinni) and the stage placed as xdut, as the ADC presents it
+   * - benches/board_linear.spice
+     - the amplify-state board: p2 high, p1 and p1e low, each loop brought out in a pair of
+       nodes and joined by a probe (a zero-volt source and a zero current source) whose AC parts
+       the loop-gain deck switches on one at a time
+   * - benches/clocks.spice
+     - supply, reference and 100 ns clocks
+   * - benches/sine_input.spice, sine_drive.spice
+     - the coherent input and the run of the sine bench, shared with its floor twin; the
+       held-input run (sine_held.spice) shares the run
+   * - benches/step_drive.spice
+     - sources, clocks and the run of the step bench, shared with its floor twin
+   * - benches/core_wires.spice
+     - lumped wire loads of the core for the linear benches, estimated from the extraction of
+       the drawn core (``signoff extract signoff/core.toml core``, 2026-12-25, ten Co units a
+       side): each net's wiring capacitance to ground and to the nets it does not couple to,
+       and the couplings that act as capacitors of their own (plates to top plates, input to
+       input, output to output)
+   * - benches/floor/ideal_stage.spice
+     - the same caps and clocks with ideal switches and a one-pole amplifier of 8.5 mS and
+       100 dB, so that whatever the spectrum or settling benches see beyond a first-order
+       response comes from the simulator and the measurement
+   * - benches/model/
+     - block simulations of the model that no other bench makes
+   * - layout/pieces.tcl
+     - drawing procedures that the core's block scripts import; each block's own wiring stays
+       in its script
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - What it does
+   * - ``tclsh flow/netlist.tcl OUTDIR CELL...``
+     - netlists each leaf cell alone as a .subckt (``make netlists``). A cell that instantiates
+       another fails, because signoff loads every leaf cell from its own file.
+   * - ``tclsh flow/bench_times.tcl RUNFOLDER``
+     - the seconds from each bench run's deck to its last log in a finished signoff run, and the
+       sum for each bench
+   * - ``tclsh flow/crossings.tcl [CORNER...]``
+     - the shortest bench of each block at every crossing (``make crossings``). A missed row is
+       printed and the flow goes on. A bench that gives no figure stops it.
+   * - ``tclsh flow/mismatch.tcl``
+     - the step bench at ss_cold and the stage bench at tt on 30 fixed mismatch seeds, each
+       sample and the worst (``make mismatch``)
+   * - ``tclsh flow/model.tcl``
+     - the model bench, run by signoff with its environment
+   * - ``tclsh flow/model_terms.tcl FOLDER TERM...``
+     - refits a finished model run with terms off (tracking, bow, gain, noise) and prints the
+       model's figures

@@ -8,8 +8,12 @@ if {[llength $runs] == 0} {
 }
 
 set total [dict create]
+# time a deck bench from its deck, a command bench from its command line
 foreach run $runs {
     set deck [file join $run run.sp]
+    if {![file exists $deck]} {
+        set deck [file join $run command.log.cmd]
+    }
     set logs [glob -nocomplain [file join $run *.log]]
     if {![file exists $deck] || [llength $logs] == 0} {
         continue

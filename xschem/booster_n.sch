@@ -221,7 +221,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 40 0 0 {name=l15 lab=vbn}
-T {10 uA for each
+T {19 uA for each
 sense pair} 692 75 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 40 0 1 {name=Mqt2 L=1 W=4.6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -38,7 +38,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N -300 -460 -280 -460 {lab=vbp}
 N -240 -460 -200 -460 {lab=vdd}
 C {lab_pin.sym} -200 -460 0 1 {name=l1 lab=vdd}
-T {875 uA, wide for low Vdsat so outp can
+T {1.08 mA, wide for low Vdsat so outp can
 swing high at fast, hot, low supply} -230 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 260 -460 0 1 {name=M4 L=0.5 W=490 nf=36 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -116,7 +116,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N -60 -150 -40 -150 {lab=vbn}
 N 0 -150 40 -150 {lab=vss}
 C {lab_pin.sym} 40 -150 0 1 {name=l9 lab=vss}
-T {700 uA, long L for flicker
+T {1.0 mA, long L for flicker
 and matching with the sinks} 10 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -480 -110 0 0 {name=M7 L=0.35 W=130 nf=10 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -125,7 +125,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N -520 -110 -500 -110 {lab=gn1}
 N -460 -110 -420 -110 {lab=vss}
 C {lab_pin.sym} -420 -110 0 1 {name=l10 lab=vss}
-T {525 uA, gate near 1.0 V
+T {580 uA, gate near 1.0 V
 from booster_n} -450 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 480 -110 0 1 {name=M8 L=0.35 W=130 nf=10 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -154,7 +154,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -500 50 0 0 {name=l12 lab=vbn}
 N -460 50 -420 50 {lab=vss}
 C {lab_pin.sym} -420 50 0 1 {name=l13 lab=vss}
-T {300 uA fixed, trimmed so that cmc
+T {360 uA fixed, trimmed so that cmc
 sits near vbn at tt. L=1 cuts the
 flicker that dominated the noise
 at L=0.5} -450 90 0 0 0.2 0.2 {}
@@ -173,7 +173,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N -260 50 -240 50 {lab=cmc}
 N -200 50 -160 50 {lab=vss}
 C {lab_pin.sym} -160 50 0 1 {name=l16 lab=vss}
-T {175 uA set by the common-mode
+T {220 uA set by the common-mode
 feedback, L=1 as for M9} -190 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 220 50 0 1 {name=M12 L=1 W=52.2 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

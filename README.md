@@ -23,11 +23,13 @@ during P2, and drives 1 pF a side into the next stage. It runs from 1.71 to 1.89
 ## Results
 
 Figures from `signoff run signoff/decabo.toml` as `make test` ran it in the CI run of 2026-12-25
-that started at 15:26 UTC (verdict SIGNOFF OPEN with only the model rows open). The clocked benches (stage, step, sine, offset,
-start-up) ran the core extracted from its drawn layout and the rest of the stage on its schematic.
-Signoff's own table calls every row "on the schematic", because the stage around the core is not
-drawn. The linear benches (gain, loops, noise) ran the schematic with the extraction's wire loads.
-Corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C) and ff_hot (1.89 V, 105 C).
+that started at 18:22 UTC. It ended SIGNOFF PASS, with every row met and both planted faults
+caught. The clocked benches (stage, step, sine, offset, start-up) ran the core extracted from its
+drawn layout and the rest of the stage on its schematic. The linear benches (gain, loops, noise)
+ran the schematic with the extraction's wire loads. The model rows come from the real-number
+model, with parameters from block simulations at the same corner. Signoff's own table calls
+every row "on the schematic" (a 'tool:' row of signoff/pending), so the Source column names the
+netlist. Corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C) and ff_hot (1.89 V, 105 C).
 doc/datasheet.rst gives each corner. The last three rows are the project's own, at crossings of
 the ranges.
 
@@ -45,11 +47,11 @@ the ranges.
 | startup | at most 5 us | 2.6 us | ss_cold | extracted core |
 | function_typical | at most 0.05% | 0.0075% | tt | extracted core |
 | function | at most 0.1% | 0.0102% | ff_hot | extracted core |
-| offset, sigma of 30 seeds | at most 3 mV | 1.54 mV | tt | extracted core |
+| offset, sigma of 30 seeds | at most 3 mV | 1.53 mV | tt | extracted core |
 | dynamic_range | at least 68 dB | 69.2 dB | tt | schematic with extracted wire loads, an estimate from .noise plus kT/C |
 | power | at most 6 mW | 4.94 mW | tt | extracted core |
-| sndr_model | at least 62 dB | not built | ss_cold | model |
-| model_agreement | at most 3 dB | not built | tt | model |
+| sndr_model, 4096 samples, noise on | at least 62 dB | 69.9 dB | ss_cold | model |
+| model_agreement, SFDR against the sine bench | at most 3 dB | 0.13 dB | tt | model against the extracted core |
 | dc_gain_low_supply | at least 80 dB | 81.3 dB | ff_hot at 1.71 V | schematic, extracted wire loads |
 | sfdr_low_supply | at least 66 dB | 83.4 dB | ff_hot at 1.71 V | extracted core |
 | settling_hot | at most 40 ns | 20.7 ns | ss_cold at 105 C | extracted core |
@@ -58,34 +60,44 @@ the ranges.
 in Magic's full rules, LVS in netgen, a capacitance-only extraction, the settling row on the step
 bench with the core extracted, and the planted layout slip.
 
-What is not met or not built stands in signoff/pending, which CI prints.
+What is not met stands in signoff/pending, which CI prints: the stretch row settling_fast, the
+top-plate common mode of one linear bench at ff_hot (6.1 mV against 5 mV), and signoff's table
+label.
 
 ## Use
 
 You need the SKY130 kit under `$PDK_ROOT`, xschem, ngspice, Magic, Netgen, KLayout (its Python
-module under `$PYTHON_EXE`), Tcl, Python 3 with numpy and pytest, and `signoff`, the project's
-sign-off tool, installed on the machine. Only a last line of
-`SIGNOFF PASS` from `signoff run` is a sign-off.
+module under `$PYTHON_EXE`), Icarus Verilog (iverilog and vvp), Tcl, Python 3 with numpy and
+pytest, and `signoff`, the project's sign-off tool, installed on the machine. Only a last line of
+`SIGNOFF PASS` from `signoff run` is a sign-off. The plots need matplotlib, and the schematic
+pictures need cairosvg.
 
 ```
 make                              # netlists, then the sine bench at tt
 make layout                       # the drawn core, build/layout/core.gds
-make test                         # what CI runs: measurement tests, then signoff run on signoff/*.toml
+make test                         # what CI runs: measurement and model tests, then signoff run on signoff/*.toml
 make sim BENCH=step CORNER=ss_cold
+make sim BENCH=model CORNER=ss_cold   # block simulations, parameters and the model at one corner
 make mismatch                     # step at ss_cold and stage at tt on 30 seeds, outside CI
 make crossings                    # shortest bench of each block at the crossings, outside CI
+make plots                        # datasheet curves from the last signoff run
+make schematic-images             # pictures of ota_main and the boosters
 ```
+
+The flows behind these targets and the benches' shared files are listed in doc/verification.rst
+(benches and flows).
 
 ## Layout of the project
 
 | folder | content |
 | --- | --- |
-| xschem/ | leaf cells (ota_main, booster_n, booster_p, bias, cmfb, tgate, clkbuf) and the scripts that type four of them from device tables |
+| xschem/ | leaf cells drawn in xschem (ota_main, booster_n, booster_p, bias, cmfb, tgate, clkbuf) |
 | spice/ | core.spice and stage.spice, the hand-written levels above the leaf cells, and core_open.spice for the linear benches |
-| layout/ | Magic Tcl scripts of the core: ota_main, the boosters, the capacitor array and the top |
-| benches/ | ngspice decks, one a bench; board.spice and board_linear.spice hold the ADC-side sources and loads |
-| meas/ | waveform measurements in Python (spectrum, settling, error fit), run after the clocked benches |
-| flow/ | Tcl flows behind the make targets |
+| layout/ | Magic Tcl scripts of the core: ota_main, the boosters, the capacitor array, the top, and the drawing procedures they share |
+| model/ | the real-number SystemVerilog model of the stage and its testbench |
+| benches/ | ngspice decks, one a bench; board.spice and board_linear.spice hold the ADC-side sources and loads; model/ holds the model's own block simulations |
+| meas/ | waveform measurements and the model's parameter fit in Python (spectrum, settling, error fit) |
+| flow/ | Tcl flows behind the make targets and the model bench |
 | signoff/ | the sign-off configurations (decabo.toml for the stage, core.toml for the drawn core), the locked limits and the pending list |
-| tests/ | measurement tests (pytest), test inputs in tests/cases, planted faults in tests/faults |
-| doc/ | datasheet, design review, verification notes, design failures, and the scripts of its plots and layout picture |
+| tests/ | measurement and model tests (pytest), test inputs in tests/cases, planted faults in tests/faults |
+| doc/ | datasheet, design review, verification notes, design failures, and the scripts of its plots and pictures |
