@@ -99,7 +99,8 @@ the schematic unless the row says otherwise.
      - tests/test_model.py: a DC input with noise on gives 2kT(Cs + Cf)/Cf^2 plus the
        amplifier's noise within 5%, and a known lag gives its analytic error. The model bench
        prints the h3 of its lag term and of the AC run of the whole sampling network on the
-       same sine: 0.6 dB apart at ss_cold.
+       same sine: 0.6 dB apart at ss_cold, and 1.3 dB at tt, a listed miss in signoff/pending
+       (there tracking sits 13 dB under the static bow).
    * - R11
      - The planned model fault moved the figures by about as much as the agreement window, and
        the sampling size was typed in four places.

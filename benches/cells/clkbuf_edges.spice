@@ -1,5 +1,7 @@
 Clock buffer edges
 
+.include $ROOT/spice/stage.spice
+
 * Power the buffer on its own source
 * The switch bodies get a second source so that i(vdd) carries the buffer current alone.
 vdd vdd 0 {vdd}
@@ -13,10 +15,10 @@ x1 in out outb vdd 0 clkbuf
 
 * Load with the four P1 sampling switches onto 1 pF each
 vmid mid 0 0.9
-xs1 mid s1 out outb vdd_load 0 tgate wn=80 wp=160 nfn=16 nfp=16
-xs2 mid s2 out outb vdd_load 0 tgate wn=80 wp=160 nfn=16 nfp=16
-xs3 mid s3 out outb vdd_load 0 tgate wn=80 wp=160 nfn=16 nfp=16
-xs4 mid s4 out outb vdd_load 0 tgate wn=80 wp=160 nfn=16 nfp=16
+xs1 mid s1 out outb vdd_load 0 tgate wn=sample_wn wp=sample_wp nfn=sample_nfn nfp=sample_nfp
+xs2 mid s2 out outb vdd_load 0 tgate wn=sample_wn wp=sample_wp nfn=sample_nfn nfp=sample_nfp
+xs3 mid s3 out outb vdd_load 0 tgate wn=sample_wn wp=sample_wp nfn=sample_nfn nfp=sample_nfp
+xs4 mid s4 out outb vdd_load 0 tgate wn=sample_wn wp=sample_wp nfn=sample_nfn nfp=sample_nfp
 cs1 s1 0 1p
 cs2 s2 0 1p
 cs3 s3 0 1p
