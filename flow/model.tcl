@@ -21,10 +21,10 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_
 }
 set root [pwd]
 set folder $::env(SIGNOFF_DIR)
+set corner $::env(SIGNOFF_CORNER)
 
 # ngspice reads $ROOT in the decks' includes from the environment
 set ::env(ROOT) $root
-set corner $::env(SIGNOFF_CORNER)
 
 proc slurp {path} {
     set handle [open $path]

@@ -61,8 +61,8 @@ in Magic's full rules, LVS in netgen, a capacitance-only extraction, the settlin
 bench with the core extracted, and the planted layout slip.
 
 What is not met stands in signoff/pending, which CI prints: the stretch row settling_fast, the
-top-plate common mode of one linear bench at ff_hot (6.1 mV against 5 mV), and signoff's table
-label.
+top-plate common mode of one linear bench at ff_hot (6.1 mV against 5 mV), the model's lag term
+against the whole sampling network at tt (1.3 dB against 1 dB), and signoff's table label.
 
 ## Use
 
