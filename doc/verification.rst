@@ -668,8 +668,9 @@ moves the model's SFDR by under 0.5 dB. The gates' own capacitance matters as mu
 resistance at ss_cold, where it changes by 0.85 pF over the input range. The first model, with
 Ron alone, gave an h3 of -79.8 dBc at ss_cold on its sine. Adding the gates' capacitance at the
 input took the lag term to -78.2 dBc, and the plate's share of its own gate (Cg/4) to -76.8 dBc.
-These were runs of ``signoff sim signoff/decabo.toml model --corner ss_cold`` on 2026-12-25
-between 17:17 and 17:29 UTC, while the model was built.
+The first figure came from ``signoff sim signoff/decabo.toml model --corner ss_cold`` on
+2026-12-25 at 17:17 UTC, and the other two from the sampling deck rerun on that run's netlists in
+signoff's environment, while the model was built.
 
 Terms of the model
 ~~~~~~~~~~~~~~~~~~
