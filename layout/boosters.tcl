@@ -438,6 +438,27 @@ proc boosters::bar {piece} {
         [expr {$px2 + 0.06}] [expr {$py1 - 0.03 + $bar_height}]]
 }
 
+# widen a span over extra boxes, or their mirror images, or both
+proc boosters::cover {x1 x2 extras both mirrored} {
+    foreach extra $extras {
+        lassign $extra ex1 ex2
+        set image [list [expr {-$ex2}] [expr {-$ex1}]]
+        if {$both} {
+            set boxes [list $extra $image]
+        } elseif {$mirrored} {
+            set boxes [list $image]
+        } else {
+            set boxes [list $extra]
+        }
+        foreach box $boxes {
+            lassign $box bx1 bx2
+            set x1 [expr {min($x1, $bx1)}]
+            set x2 [expr {max($x2, $bx2)}]
+        }
+    }
+    return [list $x1 $x2]
+}
+
 # One strap line across a row, given as items {role mode owners extras side}. Mode half draws
 # the role on each side of the axis and edge does the same out to the rings, while full draws
 # one segment across the axis and span one from edge to edge. Mode cross draws the given side's
@@ -485,22 +506,7 @@ proc boosters::line {row y1 y2 items} {
             }
             set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
             set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
-            foreach extra $extras {
-                lassign $extra ex1 ex2
-                set mirrored [list [expr {-$ex2}] [expr {-$ex1}]]
-                if {$mode eq "cross"} {
-                    set boxes [list $extra $mirrored]
-                } elseif {$side == 2} {
-                    set boxes [list $mirrored]
-                } else {
-                    set boxes [list $extra]
-                }
-                foreach box $boxes {
-                    lassign $box bx1 bx2
-                    set x1 [expr {min($x1, $bx1)}]
-                    set x2 [expr {max($x2, $bx2)}]
-                }
-            }
+            lassign [cover $x1 $x2 $extras [expr {$mode eq "cross"}] [expr {$side == 2}]] x1 x2
             if {$mode eq "span" || ($mode eq "edge" && $side == 1)} {
                 set x1 [expr {-$edge}]
             }
@@ -655,22 +661,8 @@ proc boosters::gates {row tracks} {
             set xs [dict get $spurs $net]
             set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
             set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
-            foreach extra $extras {
-                lassign $extra ex1 ex2
-                set mirrored [list [expr {-$ex2}] [expr {-$ex1}]]
-                if {$mode eq "cross"} {
-                    set boxes [list $extra $mirrored]
-                } elseif {$mode eq "half" && $net eq [real $role 2]} {
-                    set boxes [list $mirrored]
-                } else {
-                    set boxes [list $extra]
-                }
-                foreach box $boxes {
-                    lassign $box bx1 bx2
-                    set x1 [expr {min($x1, $bx1)}]
-                    set x2 [expr {max($x2, $bx2)}]
-                }
-            }
+            set mirrored [expr {$mode eq "half" && $net eq [real $role 2]}]
+            lassign [cover $x1 $x2 $extras [expr {$mode eq "cross"}] $mirrored] x1 x2
             if {$mode eq "bias"} {
                 set x1 [expr {-$edge}]
             }
