@@ -6,6 +6,7 @@ rvcm vcmi vcm 20
 rp1 p1i p1 50
 rp1e p1ei p1e 50
 rp2 p2i p2 50
+rpd pdi pd 50
 
 * input through 100 ohm a side
 rinp vinpi vinp 100

@@ -16,12 +16,16 @@ rp1 p1i p1 50
 rp1e p1ei p1e 50
 rp2 p2i p2 50
 
+* powered up
+vpd pdi 0 0
+rpd pdi pd 50
+
 * inputs idle at vcm
 rinp vcm vinp 100
 rinn vcm vinn 100
 
 * stage with its loops brought out
-xdut vdd 0 vinp vinn voutp voutn vcm p1 p1e p2 topp topn cmx cmy vbn
+xdut vdd 0 vinp vinn voutp voutn vcm p1 p1e p2 pd topp topn cmx cmy vbn
 + ox1 ox2 nx1 nx2 ny1 ny2 px1 px2 py1 py2 stage_open
 xloadp voutp 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 xloadn voutn 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36

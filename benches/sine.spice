@@ -5,7 +5,7 @@ Decabo stage coherent sine
 .include $ROOT/benches/board.spice
 
 * stage under test
-xdut vdd 0 vinp vinn voutp voutn vcm p1 p1e p2 stage
+xdut vdd 0 vinp vinn voutp voutn vcm p1 p1e p2 pd stage
 
 * common-mode control starts near its settled level
 .ic v(xdut.cmc)=0.77

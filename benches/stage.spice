@@ -5,7 +5,7 @@ Decabo stage staircase
 .include $ROOT/benches/board.spice
 
 * stage under test
-xdut vdd 0 vinp vinn voutp voutn vcm p1 p1e p2 stage
+xdut vdd 0 vinp vinn voutp voutn vcm p1 p1e p2 pd stage
 
 * supply, reference and 100 ns clocks
 .include $ROOT/benches/clocks.spice

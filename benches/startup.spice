@@ -5,7 +5,7 @@ Decabo stage start-up
 .include $ROOT/benches/board.spice
 
 * stage under test
-xdut vdd 0 vinp vinn voutp voutn vcm p1 p1e p2 stage
+xdut vdd 0 vinp vinn voutp voutn vcm p1 p1e p2 pd stage
 
 * supply ramps from 0 in 1 us; the reference, input and clock levels follow it
 vsup vsupi 0 pwl(0 0 1u {vdd})
@@ -13,6 +13,9 @@ bramp ramp 0 v = v(vsupi)/{vdd}
 bvcm vcmi 0 v = 0.9*v(ramp)
 bvinp vinpi 0 v = 1.1*v(ramp)
 bvinn vinni 0 v = 0.7*v(ramp)
+
+* powered up
+vpd pdi 0 0
 
 * clocks, 100 ns period, scaled by the ramp
 vq1 q1 0 pulse(1 0 50n 0.2n 0.2n 49.8n 100n)

@@ -14,7 +14,7 @@ Decabo stage full-scale step
 .include $ROOT/build/xschem/clkbuf.spice
 
 * stage under test
-xdut vdd 0 vinp vinn voutp voutn vcm p1 p1e p2 stage
+xdut vdd 0 vinp vinn voutp voutn vcm p1 p1e p2 pd stage
 
 * common-mode control starts near its settled level
 .ic v(xdut.cmc)=0.77

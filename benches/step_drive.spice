@@ -4,6 +4,9 @@
 vsup vsupi 0 {vdd}
 vcmi vcmi 0 0.9
 
+* powered up
+vpd pdi 0 0
+
 * clocks: five 100 ns periods, then two periods whose P2 lasts 1 us
 * Each long P2 ends 2 ns before the next P1, as in a normal period.
 vp1 p1i 0 pwl(

@@ -6,8 +6,8 @@
 .param top_wn=10 top_wp=20 top_nfn=2 top_nfp=2
 
 * Stage as the ADC sees it, on the drawn core
-.subckt stage vdd vss vinp vinn voutp voutn vcm p1 p1e p2
-xring vdd vss vinp vinn voutp voutn vcm p1 p1e p2 topp topn csp csn cfp cfn cmc
+.subckt stage vdd vss vinp vinn voutp voutn vcm p1 p1e p2 pd
+xring vdd vss vinp vinn voutp voutn vcm p1 p1e p2 pd topp topn csp csn cfp cfn cmc
 + vbp vbn vcn vcp vrefn vrefp stage_ring
 xcore vdd vss topp topn voutp voutn csp csn cfp cfn cmc vbp vbn vcn vcp vrefn vrefp core
 .ends stage
@@ -15,16 +15,16 @@ xcore vdd vss topp topn voutp voutn csp csn cfp cfn cmc vbp vbn vcn vcp vrefn vr
 * Stage with its loops brought out in pairs, for the linear benches
 * cmx drives and cmy is driven in the output common-mode loop; topp, topn and vbn are taps.
 * The other pairs are those of core_open.
-.subckt stage_open vdd vss vinp vinn voutp voutn vcm p1 p1e p2 topp topn cmx cmy vbn
+.subckt stage_open vdd vss vinp vinn voutp voutn vcm p1 p1e p2 pd topp topn cmx cmy vbn
 + ox1 ox2 nx1 nx2 ny1 ny2 px1 px2 py1 py2
-xring vdd vss vinp vinn voutp voutn vcm p1 p1e p2 topp topn csp csn cfp cfn cmx
+xring vdd vss vinp vinn voutp voutn vcm p1 p1e p2 pd topp topn csp csn cfp cfn cmx
 + vbp vbn vcn vcp vrefn vrefp stage_ring
 xcore vdd vss topp topn voutp voutn csp csn cfp cfn cmy vbp vbn vcn vcp vrefn vrefp
 + ox1 ox2 nx1 nx2 ny1 ny2 px1 px2 py1 py2 core_open
 .ends stage_open
 
 * Bias, clock drivers, switches and common-mode feedback around the core
-.subckt stage_ring vdd vss vinp vinn voutp voutn vcm p1 p1e p2 topp topn csp csn cfp cfn cmc
+.subckt stage_ring vdd vss vinp vinn voutp voutn vcm p1 p1e p2 pd topp topn csp csn cfp cfn cmc
 + vbp vbn vcn vcp vrefn vrefp
 
 * bias
