@@ -8,10 +8,11 @@ CORNER ?= tt
 PYTHON ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layout layout-image schematic-images test meas-test signoff sim op crossings mismatch plots clean
+.PHONY: all netlists layout layout-image schematic-images test meas-test signoff sim op crossings sfdr-sweep mismatch plots clean
 
-all: netlists
-	signoff sim signoff/decabo.toml sine --corner tt
+# main function at tt: the stage bench, about two minutes
+all: netlists layout
+	signoff sim signoff/decabo.toml stage --corner tt
 
 # leaf-cell netlists from xschem
 netlists:
@@ -36,12 +37,20 @@ schematic-images:
 meas-test:
 	$(PYTHON) -m pytest -q tests
 
-# every configuration in signoff/, whole
+# every configuration in signoff/, whole, side by side
+# Each run writes its own log, printed once all have ended, so their lines do not mix.
 signoff: netlists layout
-	@set -e; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
-	    echo "signoff run $$config"; \
-	    signoff run $$config; \
-	done
+	@mkdir -p build; pids=; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
+	    name=$$(basename $$config .toml); \
+	    echo "signoff run $$config, log build/$$name.signoff.log ($$(date -u +%H:%M:%S))"; \
+	    signoff run $$config > build/$$name.signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
+	    name=$$(basename $$config .toml); \
+	    echo "== signoff run $$config"; cat build/$$name.signoff.log; \
+	done; \
+	echo "signoff runs ended $$(date -u +%H:%M:%S)"; exit $$status
 
 test: meas-test signoff
 
@@ -50,15 +59,19 @@ sim: netlists layout
 	signoff sim signoff/decabo.toml $(BENCH) --corner $(CORNER)
 
 # stack headroom and booster ranges at the corners and crossings
-op: netlists
+op: netlists layout
 	@set -e; mkdir -p build; for corner in tt ss_cold ff_hot; do \
 	    signoff sim signoff/decabo.toml headroom --corner $$corner > build/headroom_$$corner.log; \
 	    head -n 1 build/headroom_$$corner.log; \
 	done
 
 # shortest bench of each block at the crossings, outside CI
-crossings: netlists
+crossings: netlists layout
 	tclsh flow/crossings.tcl
+
+# SFDR against input frequency at three corners, outside CI
+sfdr-sweep: netlists layout
+	tclsh flow/sfdr_sweep.tcl
 
 # 30 fixed mismatch seeds on the drawn core, outside CI
 mismatch: netlists layout
