@@ -15,7 +15,9 @@ vinp vinpi 0 0.9
 vinn vinni 0 0.9
 
 * common-mode control starts near its settled level
-.ic v(xdut.cmc)=0.77
+* The run starts in P1, where the amplifier is open loop. Its outputs are held at vcm for the
+* operating point, which otherwise failed on some mismatch seeds, and are released at t = 0.
+.ic v(xdut.cmc)=0.77 v(voutp)=0.9 v(voutn)=0.9
 
 .options reltol=1e-5
 .save v(voutp) v(voutn) v(p2)
