@@ -77,9 +77,9 @@ sfdr-sweep: netlists layout
 mismatch: netlists layout
 	tclsh flow/mismatch.tcl
 
-# datasheet plots from the last full signoff run
+# datasheet plots from the last full signoff run and the last SFDR sweep
 plots:
-	$(PYTHON) doc/plots.py build/signoff/decabo
+	$(PYTHON) doc/plots.py build/signoff/decabo build/sfdr_sweep/sweep.csv
 
 clean:
 	rm -rf build spec

@@ -131,8 +131,29 @@ def gain(root):
     save(figure, "gain.png")
 
 
+def sfdr_sweep(path):
+    if not os.path.isfile(path):
+        sys.exit(f"plots: no sweep table {path}; run make sfdr-sweep")
+    rows = np.genfromtxt(path, delimiter=",", names=True, dtype=None, encoding="utf-8")
+    figure, axes = plt.subplots(figsize=(7, 4))
+    for corner in CORNERS:
+        mine = rows[rows["corner"] == corner]
+        if len(mine) == 0:
+            sys.exit(f"plots: no sweep rows at {corner} in {path}")
+        axes.plot(mine["fin_mhz"], mine["sfdr_db"], marker="o", label=corner)
+    axes.axhline(72, color="k", linestyle="--", linewidth=1)
+    axes.axhline(66, color="k", linestyle=":", linewidth=1)
+    axes.set_xlabel("input frequency (MHz), 10 MS/s")
+    axes.set_ylabel("SFDR (dB), 1.6 Vpp out")
+    axes.legend()
+    axes.set_title("SFDR against input frequency, extracted core")
+    save(figure, "sfdr_sweep.png")
+
+
 if __name__ == "__main__":
     root = sys.argv[1] if len(sys.argv) > 1 else "build/signoff/decabo"
+    if len(sys.argv) > 2:
+        sfdr_sweep(sys.argv[2])
     settling(root)
     spectrum(root)
     model_spectrum(root)
