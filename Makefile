@@ -66,8 +66,9 @@ op: netlists layout
 	done
 
 # shortest bench of each block at the crossings, outside CI
+# CROSSING_BENCHES="pd_current wake_up" runs only those benches
 crossings: netlists layout
-	tclsh flow/crossings.tcl
+	tclsh flow/crossings.tcl $(if $(CROSSING_BENCHES),--benches "$(CROSSING_BENCHES)")
 
 # SFDR against input frequency at three corners, outside CI
 sfdr-sweep: netlists layout
