@@ -72,14 +72,7 @@ proc check {name status message start} {
     progress "$name: done in [expr {[clock seconds] - $start}] s"
 }
 
-proc simulate {name deck} {
-    prepare $name $deck
-    set start [clock seconds]
-    set status [catch {exec ngspice -b $name.sp -o $name.log 2>@1} message]
-    check $name $status $message $start
-}
-
-# start a long run beside the others; finish collects it
+# start a run beside the others; finish collects it
 proc launch {name deck} {
     global running
     prepare $name $deck
@@ -112,13 +105,23 @@ if {$compare} {
     launch sine benches/sine.spice
 }
 
-# block simulations
-simulate sampling benches/model/sampling.spice
-simulate stage benches/stage.spice
-simulate gain benches/gain.spice
-simulate closed_loop benches/model/closed_loop.spice
-simulate step benches/step.spice
-simulate noise benches/noise.spice
+# block simulations, side by side
+# They share nothing, so the bench takes as long as its longest run, which keeps the fault
+# runs of the model short.
+set blocks {
+    sampling benches/model/sampling.spice
+    stage benches/stage.spice
+    gain benches/gain.spice
+    closed_loop benches/model/closed_loop.spice
+    step benches/step.spice
+    noise benches/noise.spice
+}
+foreach {name deck} $blocks {
+    launch $name $deck
+}
+foreach {name deck} $blocks {
+    finish $name
+}
 foreach file {sampling.txt stage.txt step.txt} {
     if {![file exists $file]} {
         fail "the block simulations wrote no $file"
