@@ -120,13 +120,13 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {4x M1} 540 -65 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 420 40 0 0 {name=Rb
-W=1
-L=18.7
-model=res_high_po
+C {sky130_fd_pr/res_high_po_1p41.sym} 420 40 0 0 {name=Rb
+L=26.82
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-T {about 6.4 kohm, 10 uA at tt} 540 35 0 0 0.2 0.2 {}
+T {W=1.41 L=26.82, 6.45 kohm at tt,
+10 uA} 540 28 0 0 0.2 0.2 {}
 
 N 820 -720 820 -630 {lab=vdd}
 N 820 -570 820 -470 {lab=p5}
@@ -160,13 +160,13 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {half of M1c, regular Vt} 940 -225 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 820 -60 0 0 {name=Rn
-W=1
-L=91.1
-model=res_high_po
+C {sky130_fd_pr/res_high_po_1p41.sym} 820 -60 0 0 {name=Rn
+L=128.93
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-T {30 kohm, 0.15 V at 5 uA} 940 -65 0 0 0.2 0.2 {}
+T {W=1.41 L=128.93, 30.0 kohm at tt,
+0.15 V at 5 uA} 940 -72 0 0 0.2 0.2 {}
 
 N 1220 -720 1220 -630 {lab=vdd}
 N 1220 -570 1220 -470 {lab=rp}
@@ -186,13 +186,13 @@ N 1320 -220 1320 120 {lab=vss}
 C {lab_pin.sym} 1180 -600 0 0 {name=l13 lab=vss}
 C {lab_wire.sym} 1220 -480 1 0 {name=l14 lab=rp}
 C {lab_wire.sym} 1220 -160 1 0 {name=l15 lab=n6}
-C {sky130_fd_pr/res_high_po.sym} 1220 -600 0 0 {name=Rp
-W=1
-L=183.4
-model=res_high_po
+C {sky130_fd_pr/res_high_po_1p41.sym} 1220 -600 0 0 {name=Rp
+L=259.11
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-T {60 kohm, 0.25 V at 4.2 uA} 1340 -605 0 0 0.2 0.2 {}
+T {W=1.41 L=259.11, 60.0 kohm at tt,
+0.25 V at 4.2 uA} 1340 -612 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -440 0 0 {name=My L=0.5 W=12 nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -282,13 +282,12 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {booster NMOS cascode replica} 2440 -225 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2320 -60 0 0 {name=Rcn
-W=1
-L=75.75
-model=res_high_po
+C {sky130_fd_pr/res_high_po_1p41.sym} 2320 -60 0 0 {name=Rcn
+L=107.28
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-T {25 kohm} 2440 -65 0 0 0.2 0.2 {}
+T {W=1.41 L=107.28, 25.0 kohm at tt} 2440 -65 0 0 0.2 0.2 {}
 
 N 2720 -720 2720 -630 {lab=vdd}
 N 2720 -570 2720 -470 {lab=p9}
@@ -324,13 +323,12 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {main NMOS cascode replica} 2840 -225 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2720 -60 0 0 {name=Rrn
-W=1
-L=72.7
-model=res_high_po
+C {sky130_fd_pr/res_high_po_1p41.sym} 2720 -60 0 0 {name=Rrn
+L=102.98
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-T {24 kohm} 2840 -65 0 0 0.2 0.2 {}
+T {W=1.41 L=102.98, 24.0 kohm at tt} 2840 -65 0 0 0.2 0.2 {}
 
 N 3120 -720 3120 -630 {lab=vdd}
 N 3120 -570 3120 -250 {lab=vbp}
@@ -384,13 +382,12 @@ N 3980 -60 3980 120 {lab=vss}
 N 3880 -340 4100 -340 {lab=vcp}
 C {lab_pin.sym} 3840 -600 0 0 {name=l22 lab=vss}
 C {lab_wire.sym} 3880 -480 1 0 {name=l23 lab=rcp}
-C {sky130_fd_pr/res_high_po.sym} 3880 -600 0 0 {name=Rcp
-W=1
-L=75.75
-model=res_high_po
+C {sky130_fd_pr/res_high_po_1p41.sym} 3880 -600 0 0 {name=Rcp
+L=107.28
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-T {25 kohm} 4000 -605 0 0 0.2 0.2 {}
+T {W=1.41 L=107.28, 25.0 kohm at tt} 4000 -605 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3860 -440 0 0 {name=Mcp L=0.35 W=5.33 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -422,13 +419,12 @@ N 4280 -340 4500 -340 {lab=vrefp}
 C {lab_pin.sym} 4240 -600 0 0 {name=l24 lab=vss}
 C {lab_wire.sym} 4280 -480 1 0 {name=l25 lab=rrp}
 C {lab_wire.sym} 4280 -160 1 0 {name=l26 lab=n12}
-C {sky130_fd_pr/res_high_po.sym} 4280 -600 0 0 {name=Rrp
-W=1
-L=72.7
-model=res_high_po
+C {sky130_fd_pr/res_high_po_1p41.sym} 4280 -600 0 0 {name=Rrp
+L=102.98
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-T {24 kohm} 4400 -605 0 0 0.2 0.2 {}
+T {W=1.41 L=102.98, 24.0 kohm at tt} 4400 -605 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4260 -440 0 0 {name=Mrefp L=0.35 W=4.8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
