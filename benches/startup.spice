@@ -26,7 +26,7 @@ bp1e p1ei 0 v = v(q1e)*v(vsupi)
 bp2 p2i 0 v = v(q2)*v(vsupi)
 
 .options reltol=1e-4
-.save v(voutp) v(voutn) v(p2) i(vsup) @m.xdut.xring.xbias.xm1.msky130_fd_pr__nfet_01v8[id]
+.save v(voutp) v(voutn) v(p2)
 
 .control
 set num_threads=1
@@ -38,10 +38,5 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 wrdata startup.txt vd p2
-
-* reference current of the bias core at the end
-meas tran iref avg @m.xdut.xring.xbias.xm1.msky130_fd_pr__nfet_01v8[id] from=9u to=10u
-let iref_ua = iref*1e6
-echo "iref_ua = $&iref_ua"
 .endc
 .end

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from meas.edges import high_phases
+from meas.edges import crossings, high_phases
 from meas.fitting import IDEAL_GAIN, stage_figures
 from meas.sampling import READ_BEFORE_S, read_samples, stage_pairs, value_at
 from meas.settling import settle_time
@@ -69,8 +69,21 @@ def measure_step(wave, min_phase=500e-9, tol=0.8e-3, read_before=READ_BEFORE_S):
     }
 
 
-def measure_startup(wave, ideal=0.8, band=1.6e-3, accuracy=0.01, read_before=READ_BEFORE_S):
+def measure_startup(wave, ideal=0.8, band=1.6e-3, accuracy=0.01, read_before=READ_BEFORE_S,
+                    origin=None):
     instants, values = read_samples(wave, read_before=read_before)
+
+    # Time from the one fall of the origin column, reading only after it
+    start = 0.0
+    if origin is not None:
+        wave.require(origin)
+        falls = crossings(wave.time, wave[origin], "fall", origin)
+        if len(falls) != 1:
+            raise MeasError(f"{origin} falls {len(falls)} times, expected once")
+        start = float(falls[0])
+        after = instants > start
+        instants, values = instants[after], values[after]
+
     if len(values) < 2:
         raise MeasError(f"{len(values)} reads, need at least 2")
     last = float(values[-1])
@@ -85,7 +98,7 @@ def measure_startup(wave, ideal=0.8, band=1.6e-3, accuracy=0.01, read_before=REA
         settled_at = float(instants[first])
 
     return {
-        "time_us": settled_at * 1e6,
+        "time_us": (settled_at - start) * 1e6,
         "final_v": last,
         "samples": len(values),
     }

@@ -69,6 +69,8 @@ def build_parser():
     startup.add_argument("--ideal", type=finite, default=0.8)
     startup.add_argument("--band", type=positive, default=1.6e-3)
     startup.add_argument("--accuracy", type=nonnegative, default=0.01)
+    startup.add_argument("--origin", metavar="COLUMN",
+                         help="measure from the one fall of this column, not from t = 0")
 
     offset = benches.add_parser("offset", parents=[common], help="input-referred offset")
     offset.add_argument("--count", type=positive_count, default=3)
@@ -84,7 +86,8 @@ def measure(wave, args):
     if args.mode == "step":
         return modes.measure_step(wave, args.min_phase, args.tol, args.read_before)
     if args.mode == "startup":
-        return modes.measure_startup(wave, args.ideal, args.band, args.accuracy, args.read_before)
+        return modes.measure_startup(wave, args.ideal, args.band, args.accuracy, args.read_before,
+                                     args.origin)
     return modes.measure_offset(wave, args.count, args.read_before)
 
 

@@ -28,7 +28,7 @@ xcore vdd vss topp topn voutp voutn csp csn cfp cfn cmy vbp vbn vcn vcp vrefn vr
 + vbp vbn vcn vcp vrefn vrefp
 
 * bias
-xbias vdd vss vbn vbp vcn vcp vrefn vrefp bias
+xbias vdd vss vbn vbp vcn vcp vrefn vrefp pd bias
 
 * clock drivers
 xk1 p1 p1t p1b vdd vss clkbuf

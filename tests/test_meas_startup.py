@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from test_meas_bench import (
-    P2_HIGH, PERIOD, assert_fails, clock, figures_of, grid, p2_reads, periodic, run_cli,
+    EDGE, P2_HIGH, PERIOD, assert_fails, clock, figures_of, grid, p2_reads, periodic, run_cli,
     write_wrdata,
 )
 from meas.modes import measure_offset, measure_startup
@@ -12,6 +12,8 @@ from meas.waveform import read_wrdata
 
 PERIODS = 60
 TAU = 0.5e-6
+WAKE_PERIOD = 10
+WAKE_FALL = WAKE_PERIOD * PERIOD + EDGE / 2
 
 
 def write_record(folder, mode, output, periods=PERIODS):
@@ -80,6 +82,60 @@ def test_startup_without_reads_fails(tmp_path):
         "time": time, "vd": time, "p2": clock(time, [(52e-9, 200e-9)]),
     })
     assert_fails(run_cli("startup", tmp_path), "0 reads")
+
+
+# Wake-up from power-down
+
+def write_wake_record(folder, clocks_from=WAKE_PERIOD, pd_high=None):
+    time = grid(PERIODS)
+    vd = np.where(time > WAKE_FALL, 0.8 * (1 - np.exp(-(time - WAKE_FALL) / TAU)), 0.0)
+    intervals = [(k * PERIOD + P2_HIGH[0], k * PERIOD + P2_HIGH[1])
+                 for k in range(clocks_from, PERIODS)]
+    return write_wrdata(folder / "startup.txt", {
+        "time": time,
+        "vd": vd,
+        "p2": clock(time, intervals),
+        "pd": clock(time, pd_high or [(-EDGE, WAKE_PERIOD * PERIOD)]),
+    })
+
+
+@pytest.mark.parametrize("clocks_from", [WAKE_PERIOD, 0])
+def test_wake_measured_from_pd_fall(tmp_path, clocks_from):
+    # Reads taken while pd is high must not count, whether or not the clocks ran
+    write_wake_record(tmp_path, clocks_from)
+    reads = p2_reads(PERIODS)[WAKE_PERIOD:]
+    values = 0.8 * (1 - np.exp(-(reads - WAKE_FALL) / TAU))
+    expected = settled_read(reads, values, 1.6e-3) - WAKE_FALL
+    assert expected == pytest.approx(3.0975e-6, abs=1e-12)
+
+    figures = figures_of(run_cli("startup", tmp_path, "--origin", "pd"))
+    assert figures["time_us"] == pytest.approx(expected * 1e6, abs=1e-4)
+    assert figures["samples"] == PERIODS - WAKE_PERIOD
+
+    # Without the origin the figure counts from t = 0
+    figures = figures_of(run_cli("startup", tmp_path))
+    assert figures["time_us"] == pytest.approx((expected + WAKE_FALL) * 1e6, abs=1e-4)
+
+
+def test_wake_not_converged_gives_time_to_run_end(tmp_path):
+    write_wake_record(tmp_path)
+    figures = measure_startup(read_wrdata(tmp_path / "startup.txt"), ideal=0.9, origin="pd")
+    assert figures["time_us"] == pytest.approx((PERIODS * PERIOD - WAKE_FALL) * 1e6, abs=1e-6)
+
+
+@pytest.mark.parametrize("pd_high, fragment", [
+    ([(30 * PERIOD, 70 * PERIOD)], "pd falls 0 times"),
+    ([(-EDGE, 5 * PERIOD), (7 * PERIOD, WAKE_PERIOD * PERIOD)], "pd falls 2 times"),
+])
+def test_wake_needs_one_pd_fall(tmp_path, pd_high, fragment):
+    # A pd that rises where it should fall, or falls twice, has no single origin
+    write_wake_record(tmp_path, pd_high=pd_high)
+    assert_fails(run_cli("startup", tmp_path, "--origin", "pd"), fragment)
+
+
+def test_wake_without_pd_column_fails(tmp_path):
+    write_record(tmp_path, "startup", lambda time: 0.8 * (1 - np.exp(-time / TAU)))
+    assert_fails(run_cli("startup", tmp_path, "--origin", "pd"), "no column pd")
 
 
 # Offset

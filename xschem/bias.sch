@@ -25,13 +25,14 @@ C {opin.sym} 2540 -340 0 0 {name=p5 lab=vcn}
 C {opin.sym} 4100 -340 0 0 {name=p6 lab=vcp}
 C {opin.sym} 2940 -340 0 0 {name=p7 lab=vrefn}
 C {opin.sym} 4500 -340 0 0 {name=p8 lab=vrefp}
-N -240 -720 4780 -720 {lab=vdd}
-N -240 120 6560 120 {lab=vss}
+C {ipin.sym} 6100 -130 0 0 {name=p9 lab=pd}
+N -240 -720 8060 -720 {lab=vdd}
+N -240 120 9020 120 {lab=vss}
 N -20 -530 2680 -530 {lab=pbias}
 N -20 -380 2680 -380 {lab=pcas}
 N -20 -300 4640 -300 {lab=ncas}
 N -60 -150 4240 -150 {lab=nbias}
-N 4680 -340 5440 -340 {lab=start}
+N 4680 -340 5780 -340 {lab=start}
 C {lab_wire.sym} 300 -530 0 0 {name=l1 lab=pbias}
 C {lab_wire.sym} 300 -380 0 0 {name=l2 lab=pcas}
 C {lab_wire.sym} 300 -300 0 0 {name=l3 lab=ncas}
@@ -443,7 +444,10 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {1.05x M1, trimmed in W} 4400 -65 0 0 0.2 0.2 {}
 
 N 4680 -720 4680 -630 {lab=vdd}
-N 4680 -570 4680 -470 {lab=pullup}
+N 4680 -570 4680 -550 {lab=feed}
+N 4680 -490 4680 -470 {lab=pullup}
+N 4680 -520 4780 -520 {lab=vdd}
+N 4620 -520 4640 -520 {lab=pd}
 N 4680 -410 4680 -250 {lab=start}
 N 4680 -190 4680 120 {lab=vss}
 N 4620 -600 4640 -600 {lab=vss}
@@ -457,6 +461,13 @@ N 4780 -220 4780 120 {lab=vss}
 C {lab_pin.sym} 4620 -600 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 4620 -440 0 0 {name=l28 lab=vrefn}
 C {lab_wire.sym} 4680 -480 1 0 {name=l29 lab=pullup}
+C {lab_wire.sym} 4680 -560 1 0 {name=l55 lab=feed}
+C {lab_pin.sym} 4620 -520 0 0 {name=l38 lab=pd}
+C {sky130_fd_pr/pfet_01v8.sym} 4660 -520 0 0 {name=MS6 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {off in power-down, minimum size} 4800 -525 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4660 -600 0 0 {name=MS1 L=20 W=0.55 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -497,28 +508,192 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {pulls pcas low} 5600 -225 0 0 0.2 0.2 {}
 
-T {estimated wire loads} 5840 -220 0 0 0.2 0.2 {}
-N 5860 -90 5860 -120 {lab=vbn}
-N 5860 -30 5860 120 {lab=vss}
-N 6000 -90 6000 -120 {lab=vbp}
-N 6000 -30 6000 120 {lab=vss}
-N 6140 -90 6140 -120 {lab=vcn}
-N 6140 -30 6140 120 {lab=vss}
-N 6280 -90 6280 -120 {lab=vcp}
-N 6280 -30 6280 120 {lab=vss}
-N 6420 -90 6420 -120 {lab=vrefn}
-N 6420 -30 6420 120 {lab=vss}
-N 6560 -90 6560 -120 {lab=vrefp}
-N 6560 -30 6560 120 {lab=vss}
-C {capa.sym} 5860 -60 0 0 {name=Cwire_vbn m=1 value=20f}
-C {capa.sym} 6000 -60 0 0 {name=Cwire_vbp m=1 value=20f}
-C {capa.sym} 6140 -60 0 0 {name=Cwire_vcn m=1 value=20f}
-C {capa.sym} 6280 -60 0 0 {name=Cwire_vcp m=1 value=20f}
-C {capa.sym} 6420 -60 0 0 {name=Cwire_vrefn m=1 value=20f}
-C {capa.sym} 6560 -60 0 0 {name=Cwire_vrefp m=1 value=20f}
-C {lab_pin.sym} 5860 -120 1 0 {name=l32 lab=vbn}
-C {lab_pin.sym} 6000 -120 1 0 {name=l33 lab=vbp}
-C {lab_pin.sym} 6140 -120 1 0 {name=l34 lab=vcn}
-C {lab_pin.sym} 6280 -120 1 0 {name=l35 lab=vcp}
-C {lab_pin.sym} 6420 -120 1 0 {name=l36 lab=vrefn}
-C {lab_pin.sym} 6560 -120 1 0 {name=l37 lab=vrefp}
+N 5780 -340 5780 -90 {lab=start}
+N 5780 -30 5780 120 {lab=vss}
+N 5780 -60 5880 -60 {lab=vss}
+N 5880 -60 5880 120 {lab=vss}
+N 5720 -60 5740 -60 {lab=pd}
+C {lab_pin.sym} 5720 -60 0 0 {name=l39 lab=pd}
+C {sky130_fd_pr/nfet_01v8.sym} 5760 -60 0 0 {name=MS7 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {holds start low in power-down,
+long for low leakage} 5900 -72 0 0 0.2 0.2 {}
+
+T {Power-down. pd high turns every branch off. Each line is pulled to the rail
+that turns its devices off, MS6 opens the start-up supply and MS7 holds start
+low. Releasing pd restarts the generator through the start-up branch.} 6100 -940 0 0 0.25 0.25 {}
+N 6220 -720 6220 -630 {lab=vdd}
+N 6220 -570 6220 -250 {lab=pdb}
+N 6220 -190 6220 120 {lab=vss}
+N 6180 -600 6180 -220 {lab=pd}
+N 6180 -220 6180 -130 {lab=pd}
+N 6220 -600 6320 -600 {lab=vdd}
+N 6320 -720 6320 -600 {lab=vdd}
+N 6220 -220 6320 -220 {lab=vss}
+N 6320 -220 6320 120 {lab=vss}
+N 6100 -130 7940 -130 {lab=pd}
+N 6220 -520 7940 -520 {lab=pdb}
+C {lab_wire.sym} 6220 -400 1 0 {name=l40 lab=pdb}
+C {sky130_fd_pr/pfet_01v8.sym} 6200 -600 0 0 {name=Minvp L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {drives gates only} 6340 -605 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6200 -220 0 0 {name=Minvn L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {minimum size} 6340 -225 0 0 0.2 0.2 {}
+
+N 6620 -720 6620 -630 {lab=vdd}
+N 6580 -600 6580 -520 {lab=pdb}
+N 6620 -570 6620 -460 {lab=pbias}
+N 6620 -600 6700 -600 {lab=vdd}
+N 6700 -720 6700 -600 {lab=vdd}
+C {lab_pin.sym} 6620 -460 3 0 {name=l41 lab=pbias}
+C {sky130_fd_pr/pfet_01v8.sym} 6600 -600 0 0 {name=Mpd_pbias L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {minimum size, holds
+pbias at vdd} 6720 -612 0 0 0.2 0.2 {}
+N 6620 -90 6620 -200 {lab=nbias}
+N 6580 -60 6580 -130 {lab=pd}
+N 6620 -30 6620 120 {lab=vss}
+N 6620 -60 6700 -60 {lab=vss}
+N 6700 -60 6700 120 {lab=vss}
+C {lab_pin.sym} 6620 -200 1 0 {name=l42 lab=nbias}
+C {sky130_fd_pr/nfet_01v8.sym} 6600 -60 0 0 {name=Mpd_nbias L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {minimum size, holds
+nbias at vss} 6720 -72 0 0 0.2 0.2 {}
+
+N 6960 -720 6960 -630 {lab=vdd}
+N 6920 -600 6920 -520 {lab=pdb}
+N 6960 -570 6960 -460 {lab=pcas}
+N 6960 -600 7040 -600 {lab=vdd}
+N 7040 -720 7040 -600 {lab=vdd}
+C {lab_pin.sym} 6960 -460 3 0 {name=l43 lab=pcas}
+C {sky130_fd_pr/pfet_01v8.sym} 6940 -600 0 0 {name=Mpd_pcas L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {minimum size, holds
+pcas at vdd} 7060 -612 0 0 0.2 0.2 {}
+N 6960 -90 6960 -200 {lab=ncas}
+N 6920 -60 6920 -130 {lab=pd}
+N 6960 -30 6960 120 {lab=vss}
+N 6960 -60 7040 -60 {lab=vss}
+N 7040 -60 7040 120 {lab=vss}
+C {lab_pin.sym} 6960 -200 1 0 {name=l44 lab=ncas}
+C {sky130_fd_pr/nfet_01v8.sym} 6940 -60 0 0 {name=Mpd_ncas L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {minimum size, holds
+ncas at vss} 7060 -72 0 0 0.2 0.2 {}
+
+N 7300 -720 7300 -630 {lab=vdd}
+N 7260 -600 7260 -520 {lab=pdb}
+N 7300 -570 7300 -460 {lab=vbp}
+N 7300 -600 7380 -600 {lab=vdd}
+N 7380 -720 7380 -600 {lab=vdd}
+C {lab_pin.sym} 7300 -460 3 0 {name=l45 lab=vbp}
+C {sky130_fd_pr/pfet_01v8.sym} 7280 -600 0 0 {name=Mpd_vbp L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {minimum size, holds
+vbp at vdd} 7400 -612 0 0 0.2 0.2 {}
+N 7300 -90 7300 -200 {lab=vbn}
+N 7260 -60 7260 -130 {lab=pd}
+N 7300 -30 7300 120 {lab=vss}
+N 7300 -60 7380 -60 {lab=vss}
+N 7380 -60 7380 120 {lab=vss}
+C {lab_pin.sym} 7300 -200 1 0 {name=l46 lab=vbn}
+C {sky130_fd_pr/nfet_01v8.sym} 7280 -60 0 0 {name=Mpd_vbn L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {minimum size, holds
+vbn at vss} 7400 -72 0 0 0.2 0.2 {}
+
+N 7640 -720 7640 -630 {lab=vdd}
+N 7600 -600 7600 -520 {lab=pdb}
+N 7640 -570 7640 -460 {lab=vcp}
+N 7640 -600 7720 -600 {lab=vdd}
+N 7720 -720 7720 -600 {lab=vdd}
+C {lab_pin.sym} 7640 -460 3 0 {name=l47 lab=vcp}
+C {sky130_fd_pr/pfet_01v8.sym} 7620 -600 0 0 {name=Mpd_vcp L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {minimum size, holds
+vcp at vdd} 7740 -612 0 0 0.2 0.2 {}
+N 7640 -90 7640 -200 {lab=vcn}
+N 7600 -60 7600 -130 {lab=pd}
+N 7640 -30 7640 120 {lab=vss}
+N 7640 -60 7720 -60 {lab=vss}
+N 7720 -60 7720 120 {lab=vss}
+C {lab_pin.sym} 7640 -200 1 0 {name=l48 lab=vcn}
+C {sky130_fd_pr/nfet_01v8.sym} 7620 -60 0 0 {name=Mpd_vcn L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {minimum size, holds
+vcn at vss} 7740 -72 0 0 0.2 0.2 {}
+
+N 7980 -720 7980 -630 {lab=vdd}
+N 7940 -600 7940 -520 {lab=pdb}
+N 7980 -570 7980 -460 {lab=vrefp}
+N 7980 -600 8060 -600 {lab=vdd}
+N 8060 -720 8060 -600 {lab=vdd}
+C {lab_pin.sym} 7980 -460 3 0 {name=l49 lab=vrefp}
+C {sky130_fd_pr/pfet_01v8.sym} 7960 -600 0 0 {name=Mpd_vrefp L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {minimum size, holds
+vrefp at vdd} 8080 -612 0 0 0.2 0.2 {}
+N 7980 -90 7980 -200 {lab=vrefn}
+N 7940 -60 7940 -130 {lab=pd}
+N 7980 -30 7980 120 {lab=vss}
+N 7980 -60 8060 -60 {lab=vss}
+N 8060 -60 8060 120 {lab=vss}
+C {lab_pin.sym} 7980 -200 1 0 {name=l50 lab=vrefn}
+C {sky130_fd_pr/nfet_01v8.sym} 7960 -60 0 0 {name=Mpd_vrefn L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {minimum size, holds
+vrefn at vss} 8080 -72 0 0 0.2 0.2 {}
+
+T {estimated wire loads} 8300 -220 0 0 0.2 0.2 {}
+N 8320 -90 8320 -120 {lab=vbn}
+N 8320 -30 8320 120 {lab=vss}
+N 8460 -90 8460 -120 {lab=vbp}
+N 8460 -30 8460 120 {lab=vss}
+N 8600 -90 8600 -120 {lab=vcn}
+N 8600 -30 8600 120 {lab=vss}
+N 8740 -90 8740 -120 {lab=vcp}
+N 8740 -30 8740 120 {lab=vss}
+N 8880 -90 8880 -120 {lab=vrefn}
+N 8880 -30 8880 120 {lab=vss}
+N 9020 -90 9020 -120 {lab=vrefp}
+N 9020 -30 9020 120 {lab=vss}
+C {capa.sym} 8320 -60 0 0 {name=Cwire_vbn m=1 value=20f}
+C {capa.sym} 8460 -60 0 0 {name=Cwire_vbp m=1 value=20f}
+C {capa.sym} 8600 -60 0 0 {name=Cwire_vcn m=1 value=20f}
+C {capa.sym} 8740 -60 0 0 {name=Cwire_vcp m=1 value=20f}
+C {capa.sym} 8880 -60 0 0 {name=Cwire_vrefn m=1 value=20f}
+C {capa.sym} 9020 -60 0 0 {name=Cwire_vrefp m=1 value=20f}
+C {lab_pin.sym} 8320 -120 1 0 {name=l32 lab=vbn}
+C {lab_pin.sym} 8460 -120 1 0 {name=l33 lab=vbp}
+C {lab_pin.sym} 8600 -120 1 0 {name=l34 lab=vcn}
+C {lab_pin.sym} 8740 -120 1 0 {name=l35 lab=vcp}
+C {lab_pin.sym} 8880 -120 1 0 {name=l36 lab=vrefn}
+C {lab_pin.sym} 9020 -120 1 0 {name=l37 lab=vrefp}

@@ -5,7 +5,12 @@ Bias generator start-up and levels
 vsup vsupi 0 pwl(0 0 {tramp} {vdd})
 rsup vsupi vdd 1
 
-x1 vdd 0 vbn vbp vcn vcp vrefn vrefp bias
+x1 vdd 0 vbn vbp vcn vcp vrefn vrefp pd bias
+
+* Powered up; the last run holds pd high until 5 us
+.param pdon=0
+vpdwave pdwave 0 pwl(0 1 5u 1 5.01u 0)
+bpd pd 0 v = {pdon} * v(vdd) * v(pdwave)
 
 * Load vbn and vbp with 2 pF of gates, the rest with 0.1 pF
 xcbn vbn 0 sky130_fd_pr__cap_mim_m3_1 W=31.4 L=31.4 MF=1 m=1
@@ -90,6 +95,30 @@ let start_fast_us = start_fast / 1u
 let fast_shift_mv = abs(vbn_fast - $vbn_first) / 1m
 echo "start_fast_us = $&start_fast_us"
 echo "vbn_fast_shift_mv = $&fast_shift_mv"
+
+* Power down through the ramp, then release at 5 us
+echo "bias_check: power-down and release"
+alterparam tramp=0.1u
+alterparam pdon=1
+reset
+tran 5n 15u
+meas tran idd_pd avg i(vsup) from=4u to=5u
+meas tran vbn_pd find v(vbn) at=5u
+meas tran vbp_pd find v(vbp) at=5u
+meas tran vdd_pd find v(vdd) at=5u
+meas tran vbn_wake find v(vbn) at=15u
+let wake_95 = 0.95 * vbn_wake
+meas tran wake when v(vbn)=$&wake_95 rise=1 td=5u
+let pd_idd_ua = -idd_pd / 1u
+let pd_vbn_mv = vbn_pd / 1m
+let pd_vbp_mv = (vdd_pd - vbp_pd) / 1m
+let wake_us = (wake - 5u) / 1u
+let wake_shift_mv = abs(vbn_wake - $vbn_first) / 1m
+echo "pd_idd_ua = $&pd_idd_ua"
+echo "pd_vbn_mv = $&pd_vbn_mv"
+echo "pd_vbp_mv = $&pd_vbp_mv"
+echo "wake_us = $&wake_us"
+echo "vbn_wake_shift_mv = $&wake_shift_mv"
 .endc
 
 .end
