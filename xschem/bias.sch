@@ -14,8 +14,8 @@ keeps M1 and M2 out of triode at low current, which removes a stable state
 near 0.2 uA that otherwise appears at ss_cold and 1.6 V.
 ngspice picks the model bin from the total W, so every mirror device that sets
 an output current is wider than 7 um, like M1 and M3.} 1200 -940 0 0 0.25 0.25 {}
-T {Start-up. While ncas and vrefn are low, start is pulled up through MS1 and MS2,
-and MS4 and MS5 pull pbias and pcas down. Once running, MS2 is cut off and MS3
+T {Start-up. While ncas and vrefn are low, start is pulled up through MS1, MS6 and
+MS2, and MS4 and MS5 pull pbias and pcas down. Once running, MS2 is cut off and MS3
 holds start at vss, so the branch draws only leakage.} 4660 -940 0 0 0.25 0.25 {}
 C {iopin.sym} -240 -720 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -240 120 0 1 {name=p2 lab=vss}
@@ -521,9 +521,12 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {holds start low in power-down,
 long for low leakage} 5900 -72 0 0 0.2 0.2 {}
 
-T {Power-down. pd high turns every branch off. Each line is pulled to the rail
-that turns its devices off, MS6 opens the start-up supply and MS7 holds start
-low. Releasing pd restarts the generator through the start-up branch.} 6100 -940 0 0 0.25 0.25 {}
+T {Power-down. While pd is high, pdb is low and the Mpd devices pull pbias, pcas, vbp,
+vcp and vrefp to vdd and nbias, ncas, vbn, vcn and vrefn to vss, so every branch here
+and in the core has a device held off. MS6 opens the start-up supply and MS7 holds
+start at vss. When pd falls, the start-up branch restarts the generator from zero
+current. The pull devices are minimum size, because in power-down they only hold
+the lines against leakage (under 10 uV at ff_hot, 105 C).} 6100 -940 0 0 0.25 0.25 {}
 N 6220 -720 6220 -630 {lab=vdd}
 N 6220 -570 6220 -250 {lab=pdb}
 N 6220 -190 6220 120 {lab=vss}
