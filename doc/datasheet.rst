@@ -36,9 +36,9 @@ Blocks
        caps refreshed between vcm and vbn in P1 and placed across the sense caps in P2
      - none
    * - bias
-     - constant-gm beta multiplier on res_high_po with cascoded mirrors and a start-up branch;
-       makes vbn, vbp, the boosters' cascode biases and their common-mode references from replicas
-       of the devices they set
+     - constant-gm beta multiplier on res_high_po_1p41 with cascoded mirrors, a start-up branch
+       and a power-down input; makes vbn, vbp, the boosters' cascode biases and their common-mode
+       references from replicas of the devices they set
      - 0.13 mA
    * - tgate
      - lvt transmission gate, sizes as instance parameters: 80/160 um for sampling, 10/20 um for
@@ -125,6 +125,9 @@ Ports
    * - p1, p1e, p2
      - in
      - non-overlapping clocks, levels vss and vdd
+   * - pd
+     - in
+     - power-down at CMOS levels. High turns the stage off, and p1, p1e and p2 must then be low.
 
 Timing
 ------
@@ -154,6 +157,44 @@ The stage runs at 10 MS/s. Each 100 ns period is counted from the rise of p1.
 Edges are 0.2 ns through 50 ohm at the benches. There is no output reset. The amplifier runs open
 loop during P1 with its inputs tied together, and each amplify phase starts from where P1 left the
 outputs.
+
+Power-down
+----------
+
+With pd high, the bias generator pulls each of its lines to the rail that turns off the devices
+it drives, so vbp, vcp and vrefp go to vdd and vbn, vcn and vrefn to vss. Every path from vdd to
+vss in the amplifier and the boosters then passes through a device whose gate sits at its off
+rail. The generator also opens the supply of its start-up branch and holds the start node at vss.
+The clock buffers, switches and CMFB are static and draw only leakage while the clocks are low.
+When pd falls, the start-up branch restarts the generator from zero current, as after a supply
+ramp, and the clocks can start at the same edge.
+
+The figures below come from ``signoff sim`` of the pd_current and wake_up benches on 2026-12-25,
+with the core extracted. Wake-up is timed from the fall of pd, with +0.4 V of differential input,
+until every later sample stays within 1.6 mV of the final +0.8 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - supply current with pd high (uA)
+     - at most 1 at tt, 27 elsewhere
+     - 0.024
+     - 0.0003
+     - 15.2
+   * - wake-up (us)
+     - at most 5
+     - 0.40
+     - 0.50
+     - 0.90
+
+At ff_hot about 15.1 uA of the power-down current is the leakage of the clock buffers' off
+pfet_01v8 devices (M3 and M7 of each buffer, 90 um at L = 0.15), and the bias generator leaks
+about 0.1 uA.
 
 Performance
 -----------
@@ -470,6 +511,8 @@ Integration notes
   charge from it every period.
 - After the supply ramp, allow the start-up time above (2.6 us at ss_cold) before the samples are
   valid.
+- Hold p1, p1e and p2 low while pd is high. After pd falls, allow the wake-up time above
+  (0.9 us at ff_hot) before the samples are valid.
 - The sampling gates' size is one set of .params at the top of spice/stage.spice. A change there
   reaches the stage, the model's sampling deck and the on-resistance cell bench together.
 

@@ -526,7 +526,7 @@ vcp and vrefp to vdd and nbias, ncas, vbn, vcn and vrefn to vss, so every branch
 and in the core has a device held off. MS6 opens the start-up supply and MS7 holds
 start at vss. When pd falls, the start-up branch restarts the generator from zero
 current. The pull devices are minimum size, because in power-down they only hold
-the lines against leakage (under 10 uV at ff_hot, 105 C).} 6100 -940 0 0 0.25 0.25 {}
+the lines against leakage (within 10 uV of their rails at ff_hot, 105 C).} 6100 -940 0 0 0.25 0.25 {}
 N 6220 -720 6220 -630 {lab=vdd}
 N 6220 -570 6220 -250 {lab=pdb}
 N 6220 -190 6220 120 {lab=vss}
