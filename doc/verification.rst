@@ -352,6 +352,111 @@ every node from zero. In the sign-off run at tt it settles to 0.799995 V for +0.
 and the stage bench gives 0.799995 V for the same level (its last sample) from its near-converged
 start.
 
+Bias resistors at drawn widths
+------------------------------
+
+The seven resistors of the bias generator were 1 um wide on the generic res_high_po model, a
+width that the kit's generator does not draw. They are now res_high_po_1p41, each at the length
+that gives its old resistance at tt and 27 C from the model's head term
+(345.8 ohm / (weff + 0.1558)) and body term (325 ohm/sq over l + 0.247 um). Of the drawn widths
+(0.35, 0.69, 1.41, 2.85 and 5.73 um), 1.41 um keeps the head's share of each resistance closest to
+the old one, 3.4% against 4.6% for Rb and 0.7 to 0.9% against 1.0 to 1.25% for the others, where
+0.69 um would give 6.3% and 1.4 to 1.7%. All seven share the width, so their ratios track. The
+total area doubles to about 1200 um2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Resistor
+     - Value at tt (kohm)
+     - L at W = 1 um
+     - L at W = 1.41 um
+   * - Rb
+     - 6.45
+     - 18.7
+     - 26.82
+   * - Rn
+     - 30.0
+     - 91.1
+     - 128.93
+   * - Rp
+     - 60.0
+     - 183.4
+     - 259.11
+   * - Rcn, Rcp
+     - 25.0
+     - 75.75
+     - 107.28
+   * - Rrn, Rrp
+     - 24.0
+     - 72.7
+     - 102.98
+
+The bias_check bench (bias on its schematic) and the stage bench (tt, core extracted) were run
+by ``signoff sim`` on 2026-12-25 before and after the change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+     - Change
+   * - reference current at tt (uA)
+     - 10.333
+     - 10.331
+     - -0.02%
+   * - reference current at ss_cold (uA)
+     - 7.532
+     - 7.501
+     - -0.40%
+   * - reference current at ff_hot (uA)
+     - 14.678
+     - 14.737
+     - +0.40%
+   * - bias supply current at tt (uA)
+     - 131.78
+     - 131.76
+     - -0.02%
+   * - stage supply current at tt (mA)
+     - 2.7468
+     - 2.7463
+     - -0.02%
+
+Power-down
+----------
+
+In power-down the bias lines sit at the rails that turn their devices off, and each branch of
+the stage was checked for a device held off in every path from vdd to vss:
+
+- ota_main. Every path starts at the top sources M3 and M4, whose gates are on vbp.
+- booster_n. The tail Mt is on vbp. The other paths from vdd start at Mu1, Mu2, Md, Mq1 or Mq3
+  and reach vss only through Mcp1 and Mcp2 (vcp) or the sense tails Mqt1 and Mqt2 (vbn).
+- booster_p. Every path starts at Mk1, Mk2, Mqt1 or Mqt2, all on vbp.
+- bias. Each mirror from vdd (M3, M4, M5, M7, M8, M9) is on pbias and each sink to vss (M1, M2,
+  M6, M10, M11, M12) on nbias. The diode-connected replicas sit with their gate at their source
+  (Mbp, Mcp, Mrefp and My at vdd, Mbn, Mx, Mcn and Mrefn at vss). MS6 opens the start-up branch,
+  and the PMOS of the inverter that makes pdb is off.
+- cmfb and the switches. They hold no DC path of their own.
+- clkbuf. Static inverters with the clocks low, so each holds one device off in each stage.
+
+``signoff sim`` of the pd_current bench at ff_hot with the core on its schematic, with a device
+listing of the same operating point, gave 15.22 uA, of which 15.10 uA flows in the clock buffers'
+off pfet_01v8 devices (M3 and M7, 30 and 60 um at L = 0.15) and about 0.1 uA in the bias
+generator. The extracted core gives the same figure. Every bias line sat within 10 uV of its
+rail. The bench's two averaging windows agree within 0.02% at every corner, so the transient
+had settled.
+
+The bias_check bench also holds pd high through a 0.1 us supply ramp and releases it at 5 us.
+The generator alone then draws 0.0017 uA at tt, 0.00003 uA at ss_cold and 0.096 uA at ff_hot,
+and vbn is back to 95% of its level 0.15, 0.21 and 0.15 us after the release. It then settles
+within 1 uV of its level after a supply ramp.
+
+The planted fault startup_gate_polarity moves the gate of MS6 to pdb. ``signoff sim`` of the
+wake_up bench with it applied gave 5.50 us, the whole run after the fall of pd, at tt and
+ss_cold, where the output ended at 0.256 and 0.218 V against 0.8 V. At ff_hot it gave 2.40 us,
+because leakage starts the generator late. The row fails at two corners.
+
 Sampling gates
 --------------
 

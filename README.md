@@ -16,6 +16,7 @@ during P2, and drives 1 pF a side into the next stage. It runs from 1.71 to 1.89
             |   core: ota_main + booster_n + booster_p + capacitor array  ------|----> voutp, voutn
             |   cmfb: switched-capacitor CMFB, senses the outputs, drives cmc   |      (1 pF each)
             |   bias: self-biased cascode generator with start-up, feeds all    |
+ pd ------->|         and turns every branch off while pd is high               |
  p1, p1e,-->|   clkbuf x3: true and complement gate drives for every tgate      |
  p2         +-------------------------------------------------------------------+
 ```
@@ -59,6 +60,10 @@ the ranges.
 `signoff run signoff/core.toml` signs off the drawn core alone: DRC in the kit's KLayout deck and
 in Magic's full rules, LVS in netgen, a capacitance-only extraction, the settling row on the step
 bench with the core extracted, and the planted layout slip.
+
+The power-down rows (pd_current_typical, pd_current and wake_up) and the fault
+startup_gate_polarity are newer than that run. doc/datasheet.rst (power-down) gives their figures
+from single-bench runs with the core extracted.
 
 What is not met stands in signoff/pending, which CI prints: the stretch row settling_fast, the
 top-plate common mode of one linear bench at ff_hot (6.1 mV against 5 mV), the model's lag term
