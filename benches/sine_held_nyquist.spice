@@ -1,0 +1,17 @@
+Decabo sine near Nyquist with the input held at each sample
+
+.include $ROOT/spice/core.spice
+.include $ROOT/spice/stage.spice
+.include $ROOT/benches/board.spice
+
+* stage under test
+xdut vdd 0 vinp vinn voutp voutn vcm p1 p1e p2 pd stage
+
+* common-mode control starts near its settled level
+.ic v(xdut.cmc)=0.77
+
+* the sine bench's values at 31 cycles in 64 samples
+.param fin=4.84375meg
+.include $ROOT/benches/sine_held_input.spice
+.include $ROOT/benches/sine_drive.spice
+.end
