@@ -1,6 +1,6 @@
 # Decabo
 
-CELLS := ota_main booster_n booster_p bias cmfb tgate clkbuf
+CELLS := ota_main booster_n booster_p bias cmfb tgate bootswitch clkbuf
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 BENCH ?= sine

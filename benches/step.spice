@@ -11,6 +11,7 @@ Decabo stage full-scale step
 .include $ROOT/build/xschem/bias.spice
 .include $ROOT/build/xschem/cmfb.spice
 .include $ROOT/build/xschem/tgate.spice
+.include $ROOT/build/xschem/bootswitch.spice
 .include $ROOT/build/xschem/clkbuf.spice
 
 * stage under test

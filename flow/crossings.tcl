@@ -5,7 +5,7 @@ set crossings {ss_hot_low ff_cold_high ff_hot_low ff_passives_high ss_passives_l
 if {[llength $argv] > 0} {
     set crossings $argv
 }
-set benches {gain loops headroom tgate_ron clkbuf_edges bias_check startup step}
+set benches {gain loops headroom tgate_ron bootswitch_check clkbuf_edges bias_check startup step}
 
 foreach corner $crossings {
     foreach bench $benches {

@@ -1,8 +1,8 @@
 * Decabo stage
 
-* sampling and top-plate gate sizes
-* The model's on-resistance deck sizes its gates from these too.
-.param sample_wn=80 sample_wp=160 sample_nfn=16 sample_nfp=16
+* sampling switch and top-plate gate sizes
+* The model's sampling deck sizes its switches and gate from these too.
+.param sample_w=40 sample_nf=8
 .param top_wn=10 top_wp=20 top_nfn=2 top_nfp=2
 
 * Stage as the ADC sees it, on the drawn core
@@ -35,11 +35,11 @@ xk1 p1 p1t p1b vdd vss clkbuf
 xk2 p1e p1et p1eb vdd vss clkbuf
 xk3 p2 p2t p2b vdd vss clkbuf
 
-* sampling gates, P1
-xs1 vinp csp p1t p1b vdd vss tgate wn=sample_wn wp=sample_wp nfn=sample_nfn nfp=sample_nfp
-xs2 vinp cfp p1t p1b vdd vss tgate wn=sample_wn wp=sample_wp nfn=sample_nfn nfp=sample_nfp
-xs3 vinn csn p1t p1b vdd vss tgate wn=sample_wn wp=sample_wp nfn=sample_nfn nfp=sample_nfp
-xs4 vinn cfn p1t p1b vdd vss tgate wn=sample_wn wp=sample_wp nfn=sample_nfn nfp=sample_nfp
+* bootstrapped sampling switches, P1
+xs1 vinp csp p1t p1b vdd vss bootswitch w=sample_w nf=sample_nf
+xs2 vinp cfp p1t p1b vdd vss bootswitch w=sample_w nf=sample_nf
+xs3 vinn csn p1t p1b vdd vss bootswitch w=sample_w nf=sample_nf
+xs4 vinn cfn p1t p1b vdd vss bootswitch w=sample_w nf=sample_nf
 
 * top plates to vcm and to each other, P1E
 * The short keeps the amplifier's inputs equal while it runs open loop, so only its own

@@ -15,10 +15,10 @@ x1 in out outb vdd 0 clkbuf
 
 * Load with the four P1 sampling switches onto 1 pF each
 vmid mid 0 0.9
-xs1 mid s1 out outb vdd_load 0 tgate wn=sample_wn wp=sample_wp nfn=sample_nfn nfp=sample_nfp
-xs2 mid s2 out outb vdd_load 0 tgate wn=sample_wn wp=sample_wp nfn=sample_nfn nfp=sample_nfp
-xs3 mid s3 out outb vdd_load 0 tgate wn=sample_wn wp=sample_wp nfn=sample_nfn nfp=sample_nfp
-xs4 mid s4 out outb vdd_load 0 tgate wn=sample_wn wp=sample_wp nfn=sample_nfn nfp=sample_nfp
+xs1 mid s1 out outb vdd_load 0 bootswitch w=sample_w nf=sample_nf
+xs2 mid s2 out outb vdd_load 0 bootswitch w=sample_w nf=sample_nf
+xs3 mid s3 out outb vdd_load 0 bootswitch w=sample_w nf=sample_nf
+xs4 mid s4 out outb vdd_load 0 bootswitch w=sample_w nf=sample_nf
 cs1 s1 0 1p
 cs2 s2 0 1p
 cs3 s3 0 1p
@@ -57,6 +57,12 @@ meas tran tr_outb trig v(outb) val=$&vlow rise=1 targ v(outb) val=$&vhigh rise=1
 meas tran tf_out trig v(out) val=$&vhigh fall=1 targ v(out) val=$&vlow fall=1
 meas tran tf_outb trig v(outb) val=$&vhigh fall=1 targ v(outb) val=$&vlow fall=1
 
+* Measure how far the outputs pass the rails
+meas tran out_high max v(out) from=95n to=195n
+meas tran outb_high max v(outb) from=95n to=195n
+meas tran out_low min v(out) from=95n to=195n
+meas tran outb_low min v(outb) from=95n to=195n
+
 * Measure input charge on one rising edge and supply current over a period
 meas tran q_in integ i(vclk) from=104n to=110n
 meas tran i_vdd avg i(vdd) from=95n to=195n
@@ -68,6 +74,10 @@ let tr = max(tr_out, tr_outb) / 1n
 let tf = max(tf_out, tf_outb) / 1n
 let cin = abs(q_in) / v(vdd)[0] / 1f
 let idd = abs(i_vdd) / 1u
+let over = (max(out_high, outb_high) - v(vdd)[0]) / 1m
+let under = -min(out_low, outb_low) / 1m
+echo "overshoot_mv = $&over"
+echo "undershoot_mv = $&under"
 echo "skew_rise_ns = $&skew_rise"
 echo "skew_fall_ns = $&skew_fall"
 echo "tr_ns = $&tr"

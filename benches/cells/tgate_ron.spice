@@ -12,8 +12,8 @@ va a 0 0.9
 eb bref 0 a 0 1
 vprobe b bref 1m
 
-* Sampling size
-x1 a b en enb vdd 0 tgate wn=sample_wn wp=sample_wp nfn=sample_nfn nfp=sample_nfp
+* Flip-around size
+x1 a b en enb vdd 0 tgate wn=40 wp=80 nfn=8 nfp=8
 
 * Step a over the sampled range
 .dc va 0.7 1.1 0.1
