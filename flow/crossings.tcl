@@ -2,7 +2,7 @@
 
 set config flow/crossings.toml
 set crossings {ss_hot_low ff_cold_high ff_hot_low ff_passives_high ss_passives_low}
-set benches {gain loops headroom tgate_ron clkbuf_edges bias_check startup step}
+set benches {gain loops headroom tgate_ron bootswitch_check clkbuf_edges bias_check startup step}
 set extras {pd_current wake_up sine}
 
 # --benches "A B" runs only those benches; other words name the crossings
@@ -32,7 +32,7 @@ proc run_bench {bench corner} {
     }
 }
 
-set every {gain loops headroom tgate_ron clkbuf_edges bias_check startup step}
+set every {gain loops headroom tgate_ron bootswitch_check clkbuf_edges bias_check startup step}
 foreach corner $crossings {
     foreach bench $benches {
         if {[lsearch $every $bench] >= 0} {
