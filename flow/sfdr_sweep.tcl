@@ -17,7 +17,7 @@ if {[catch {exec signoff sim $config sine_sweep --corner [join $corners ,] \
 # read one line of figures for each run
 set table [dict create]
 foreach line [split $log "\n"] {
-    if {![regexp {^sine_sweep (\S+) cycles=(\d+): (.*)$} $line -> corner count values]} {
+    if {![regexp {^sine_sweep (\S+) cycles=(\d+)(?:\.0+)?: (.*)$} $line -> corner count values]} {
         continue
     }
     foreach pair [split $values ,] {
