@@ -23,8 +23,11 @@ vinn vinni 0 pwl(
 + 960.2n 0.871429 1160n 0.871429 1160.2n 0.814286 1360n 0.814286
 + 1360.2n 0.757143 1560n 0.757143 1560.2n 0.700000)
 
-* common-mode control starts near its settled level
-.ic v(xdut.cmc)=0.77
+* common-mode control and outputs start near their settled levels
+* The run starts in P1 with the amplifier open loop. Its outputs are held at vcm for the
+* operating point, so the CMFB sense caps start with their settled charge and no start-up
+* tail reaches the measured samples.
+.ic v(xdut.cmc)=0.77 v(voutp)=0.9 v(voutn)=0.9
 
 .options reltol=1e-5
 .save v(voutp) v(voutn) v(vinpi) v(vinni) v(p1e) v(p2) i(vsup) v(vsupi)
