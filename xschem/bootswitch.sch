@@ -6,8 +6,8 @@ S {}
 E {}
 T {Bootstrapped sampling switch} -400 -780 0 0 0.5 0.5 {}
 T {In P2 (clk low) C1 is charged to vdd between ct and cb, and the gate g is held at vss.
-In P1 C1 sits between the input and the gate, so the gate stays vdd above the input
-while the channel conducts. g and ct reach vin + vdd, 2.9 V at most. M1 and M2 see that
+In P1 C1 sits between the input and the gate, so the gate stays about 0.9 vdd above the
+input while the channel conducts. g and ct reach 2.75 V at most. M1 and M2 see that
 from gate to bulk only while their channels are on, and their oxide sees about vdd.
 Power-down holds clk low, which is the charging phase, so C1 stays charged.} -400 -720 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -320 0 1 {name=p1 lab=a}
@@ -20,7 +20,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=0.15 W=w nf=nf mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {M1: switch: lvt at the shortest L,
+T {M1: lvt at the shortest L,
 width from the stage (w, nf);
 40 um gives 22 to 28 ohm
 with the gate boosted} -80 600 0 0 0.16 0.16 {}
@@ -29,9 +29,9 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {M2: brings cb to the input;
-wide, so cb is held
-before the gate charge
-pulls it below vss} 320 600 0 0 0.16 0.16 {}
+wide, so cb follows it before
+the gate charge pulls cb
+far below vss} 320 600 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M6 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
