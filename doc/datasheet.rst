@@ -40,13 +40,18 @@ Blocks
        makes vbn, vbp, the boosters' cascode biases and their common-mode references from replicas
        of the devices they set
      - 0.13 mA
+   * - bootswitch
+     - bootstrapped NMOS sampling switch: lvt 40/0.15 um in 8 fingers, sizes as instance
+       parameters, and a 1 pF MIM capacitor charged to vdd while p1 is low and placed between
+       the input and the switch gate during P1; 22 to 28 ohm over the input range
+     - leakage only
    * - tgate
-     - lvt transmission gate, sizes as instance parameters: 80/160 um for sampling, 10/20 um for
-       the top plates, 40/80 um in P2
+     - lvt transmission gate, sizes as instance parameters: 10/20 um for the top plates, 40/80 um
+       in P2
      - none
    * - clkbuf
-     - inverter chain with a true and a complement output, edges aligned within 0.02 ns and under
-       0.16 ns into the sampling gates
+     - inverter chain with a true and a complement output, edges aligned within 0.04 ns and under
+       0.05 ns into the sampling switches
      - 0.03 mA each
    * - core
      - ota_main, both boosters, Cs and Cf as four 250 fF MIM units a side, and Co of ten units
@@ -186,6 +191,11 @@ project's own, at crossings of the ranges.
      - 83.8
      - 74.8
      - 108.3
+   * - SFDR, 4.84375 MHz, 1.6 Vpp, 64 samples (dB), extracted core, bootstrapped switches
+     - at least 72
+     - 108.65
+     - 79.55
+     - 109.09
    * - lowest DC gain over +-0.8 V (dB), schematic
      - at least 80
      - 102.4
@@ -273,6 +283,11 @@ bench prints them.
 The stretch row settling_fast is missed (23.4 ns at ss_cold against 20), and signoff/pending
 lists it. The stretch row sfdr_high is met (74.8 dB against 72).
 
+The table's other rows are from the transmission gates that sampled the input before the
+bootstrapped switches. The Nyquist row and the reruns on the bootstrapped switches come from
+``signoff sim`` runs (Verification, section Sampling switches). Among those, the sine bench gives
+108.6 dB at tt and 112.1 dB at ss_cold, and the step settles in 19.99 ns at ss_cold.
+
 Curves
 ------
 
@@ -321,7 +336,9 @@ Each sample goes through these steps:
 - Read. The amplifier's integrated output noise from .noise is added.
 
 Noise draws come from a fixed seed (``+seed=N``). The model's parameters at each corner are below,
-from the same runs as the performance table.
+from the same runs as the performance table. They describe the transmission gates that sampled
+the input then. The verification notes give the bootstrapped switches' (section Sampling
+switches).
 
 .. list-table::
    :header-rows: 1
@@ -470,8 +487,11 @@ Integration notes
   charge from it every period.
 - After the supply ramp, allow the start-up time above (2.6 us at ss_cold) before the samples are
   valid.
-- The sampling gates' size is one set of .params at the top of spice/stage.spice. A change there
-  reaches the stage, the model's sampling deck and the on-resistance cell bench together.
+- The sampling switches' size is one set of .params at the top of spice/stage.spice
+  (sample_w, sample_nf). A change there reaches the stage, the model's sampling deck and the
+  switch's cell bench together.
+- The boosted nodes of the sampling switches reach 2.74 V. In layout, M4 and M5 of each switch
+  need their n-well on ct, and M6 and M8 their own p-wells over deep n-well (xschem/bootswitch.sch).
 
 Changes from the original technique
 -----------------------------------
@@ -497,8 +517,10 @@ gain"). Carrying it to a 1.8 V supply on SKY130 changed the following.
   near 650 MHz with 36 to 66 degrees of margin.
 - The sinks, the tail and every vbn mirror are at L = 1, which took the sinks' flicker from the
   largest noise term to a minor one.
-- The switches are lvt transmission gates. Standard devices leave a dead zone near mid-supply at
-  ss_cold and 1.71 V.
+- The P2 and top-plate switches are lvt transmission gates. Standard devices leave a dead zone near
+  mid-supply at ss_cold and 1.71 V. The sampling switches are bootstrapped NMOS switches, whose
+  gate follows the input at about 0.9 vdd above it, because the transmission gates' tracking held
+  the SFDR near Nyquist to 63 dB at ss_cold.
 - Each output carries Co of 2.5 pF (ten MIM units). At 1.8 V the headroom forces a noise factor
   near 4 on the amplifier, and its output noise falls with the load, so Co keeps the dynamic range
   above 68 dB. The amplifier's gm was scaled up with it to hold the settling.

@@ -352,14 +352,243 @@ every node from zero. In the sign-off run at tt it settles to 0.799995 V for +0.
 and the stage bench gives 0.799995 V for the same level (its last sample) from its near-converged
 start.
 
-Sampling gates
---------------
+Sampling switches
+-----------------
 
-The plan asked for under 100 ohm and under 20 ohm of change over 0.7 to 1.1 V at ss_cold. The lvt
-transmission gate (80 um n, 160 um p) gives 92 ohm and 66 ohm of change there in 0.1 V steps (76
-ohm in the model's 10 mV steps, peaking at 0.95 V). The change budget is not met. It was set for
-SFDR, which is 74.8 dB at ss_cold against the 66 dB row, and the held-input run below shows that
-this SFDR is the gates' tracking distortion.
+The first sampling gates were lvt transmission gates (80 um n, 160 um p). At ss_cold they gave
+92 ohm and 66 ohm of change over 0.7 to 1.1 V in 0.1 V steps, and the held-input run (Terms of
+the model, below) showed that their tracking set the SFDR at 1.09375 MHz (74.8 dB).
+
+Transmission gates near Nyquist
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sine_nyquist bench runs the sine bench's stimulus at 4.84375 MHz (31 cycles in 64 samples),
+and sine_held_nyquist holds its input at each sample as sine_held does. Runs of ``signoff sim``
+on 2026-12-25 from 22:10 UTC, core extracted, with the transmission gates. Figures in dB and dBc.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - SFDR
+     - h2
+     - h3
+     - h5
+   * - sine_nyquist, tt
+     - 83.19
+     - -109.64
+     - -83.19
+     - -93.26
+   * - sine_nyquist, ss_cold
+     - 63.19
+     - -113.79
+     - -63.19
+     - -71.28
+   * - sine_nyquist, ff_hot
+     - 101.34
+     - -108.90
+     - -101.34
+     - -116.16
+   * - sine_held_nyquist, ss_cold
+     - 104.35
+     - -116.43
+     - -105.56
+     - -104.35
+
+At ss_cold the gates missed the 72 dB row by 8.8 dB, and holding the input gave 104.35 dB, so
+tracking, not settling or memory, set the figure.
+
+Bootstrapped switch
+~~~~~~~~~~~~~~~~~~~
+
+Each sampling gate became the bootstrapped NMOS switch of xschem/bootswitch.sch (M1, lvt, 40 um
+in 8 fingers, sizes as the stage's sample_w and sample_nf). A 1 pF MIM capacitor is charged to
+vdd whenever p1 is low and sits between the input and the switch gate during P1. This was the
+first attempt, and it met the row at every corner. The cell was then changed in steps to keep
+its devices within the 1.95 V rating. M2 and M4 were widened and M5 narrowed, so that cb dips at
+most 0.24 V below vss at the P1 edge (0.42 V at first). M7 is gated from g instead of the clock,
+M6 is 1 um wide, M8 is four times M9, and the body of M6 moved to cb. None of these changed the
+on-resistance by more than 2 ohm.
+
+benches/cells/bootswitch_check.spice ramps the supply from 0 in 1 us with the clocks running,
+holds every clock low from 3.08 to 7.98 us as in power-down and runs on to 9 us. Its stress
+case samples 1.1 V through 100 ohm onto 1 pF that P2 resets to 0.5 V, which gives the largest
+boosted gate. Runs of ``signoff sim`` on 2026-12-25 at 23:00 to 23:02 UTC.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Printed as
+     - tt
+     - ss_cold
+     - ff_hot
+   * - on-resistance, worst of 0.7 to 1.1 V (ohm)
+     - ron_max_ohm
+     - 24.1
+     - 22.6
+     - 27.8
+   * - on-resistance change over 0.7 to 1.1 V (ohm)
+     - ron_change_ohm
+     - 0.55
+     - 0.96
+     - 1.38
+   * - worst on-resistance in the first P1 after power-down (ohm)
+     - ron_resume_max_ohm
+     - 23.3
+     - 23.9
+     - 27.3
+   * - boost capacitor at the end of P2, and after 4.9 us of power-down (V)
+     - boost_v, boost_pd_v
+     - 1.80, 1.80
+     - 1.71, 1.71
+     - 1.89, 1.89
+   * - supply current of the six switches in power-down (nA)
+     - idd_pd_na
+     - 2.7
+     - 0.02
+     - 1532
+   * - largest terminal difference of any device, M1 and M2 gate-to-bulk aside (V)
+     - max_stress_v
+     - 1.874
+     - 1.872
+     - 1.946
+   * - gate to bulk of M1 and M2 (V)
+     - m1_gate_bulk_v
+     - 2.73
+     - 2.68
+     - 2.74
+   * - gate to the lower of input and plate, M1 (V)
+     - m1_gate_channel_v
+     - 1.63
+     - 1.58
+     - 1.64
+
+The boost capacitor starts empty. Its first P2 after the supply reaches vdd recharges it, and
+the switch at 0.9 V reads 24.3, 22.6 and 26.7 ohm (ron_first_ohm) in the P1 that starts at 1.0
+us. The on-resistance is read at one instant, 40 ns into P1, and a rerun of the same deck outside
+signoff moved it by up to 0.6 ohm, so the change figures are good to about that.
+
+The switch gate g and ct reach vin + 0.9 vdd, 2.74 V at most. The gate-to-bulk difference of M1 and
+M2 exceeds the 1.95 V rating, up to 2.74 V at ff_hot. It does so only while their channels conduct,
+and the oxide then sees the gate-to-channel difference, 1.64 V at most. Every other pair of every
+device stays within 1.95 V at every corner and through the start-up and power-down, at 1.946 V at
+ff_hot (M6, the p1t overshoot against cb). Four devices depend on their wells for this. M4 and M5
+have their n-well on ct, and M8 and M6 sit in their own p-wells over deep n-well, with the body on
+mid and on cb. The layout must draw them so.
+
+The power-down current is leakage. In power-down p1 is low, so M9, M3 and M4 conduct and every
+path from vdd to vss holds M5 (gate x at vdd over a source at vdd) or M6 (gate at vss). At
+ff_hot the two leak 0.26 uA a switch.
+
+The clock buffer bench now loads the buffer with four bootstrapped switches. Its edges are 0.04
+ns or faster and aligned within 0.034 ns at every corner, so the p1 buffer keeps its sizes. The
+lighter load lets the Miller kick of its last stage carry p1t 0.10 V above vdd at ff_hot
+(overshoot_mv, 113 at tt, 149 at ss_cold, 101 at ff_hot). A trial with the last two stages at a
+quarter of their width brought it only to 85 mV.
+
+Stage figures with the bootstrapped switch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Runs of ``signoff sim`` on 2026-12-25, core extracted, against the sign-off run with the
+transmission gates, all on the final cell, started from 23:03 to 23:23 UTC.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Transmission gates
+     - Bootstrapped switch
+   * - sine_nyquist.sfdr_db (dB)
+     - tt, ss_cold, ff_hot
+     - 83.19, 63.19, 101.34
+     - 108.65, 79.55, 109.09
+   * - sine.sfdr_db (dB)
+     - tt, ss_cold
+     - 83.8, 74.8
+     - 108.61, 112.07
+   * - stage.max_err_pct (%)
+     - tt, ff_hot
+     - 0.0075, 0.0102
+     - 0.0060, 0.0023
+   * - stage.power_mw (mW)
+     - tt
+     - 4.94
+     - 4.96
+   * - step.settle_ns (ns)
+     - ss_cold
+     - 23.4
+     - 19.99
+
+With the bootstrapped switch the Nyquist harmonics at ss_cold are h2 -114.92, h3 -79.55 and
+h5 -87.57 dBc, at tt -109.78, -110.82 and -117.58 dBc, and at ff_hot -109.11, -111.37 and -124.32
+dBc. The step at ss_cold and 105 C settles in 16.8 ns (20.7 before), and the stretch row
+settling_fast (20 ns) is met by 15 ps. The offset bench at tt
+without mismatch gives -0.035 mV. Its row is a sigma of 30 seeds (1.53 mV in CI), which was not
+rerun.
+
+Model with the bootstrapped switch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The switch's gate drive is the charge of its boost capacitor, so no DC or AC analysis can hold it
+on. The sampling deck (benches/model/sampling.spice) runs one clocked transient of two periods
+for each input level from 0.6 to 1.2 V in 10 mV steps. The on-resistance is read 40 ns into the
+second P1 with b held 1 mV above a. The source of one side's network ramps at 5 V/us through the
+level, and the lag of each node is its offset from the source, averaged over 4 ns once the ramp
+has settled, less its offset before the ramp. The capacitors still come from an AC analysis,
+with the clock low. The deck writes the same files as before, and the model is unchanged.
+Runs of ``signoff sim signoff/decabo.toml model`` on 2026-12-25, at 22:55 UTC (tt) and 23:04
+UTC (ss_cold), core extracted, on the cell before M6's body moved to cb.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter or figure
+     - Printed as
+     - tt
+     - ss_cold
+   * - Ron at vcm (ohm)
+     - ron_vcm_ohm
+     - 24.4
+     - 22.6
+   * - Ron change, 0.7 to 1.1 V (ohm)
+     - ron_change_ohm
+     - 0.71
+     - 0.70
+   * - gate capacitance change, 0.7 to 1.1 V (pF)
+     - cg_change_pf
+     - 0.013
+     - 0.016
+   * - largest static bow over +-0.8 V (uV)
+     - bow_uv
+     - 85
+     - 18
+   * - h3 of the lag term and of the whole network (dBc)
+     - tracking_h3_term_db, tracking_h3_network_db
+     - -148.9, -167.8
+     - -142.8, -141.3
+   * - SNDR, 4096 samples, noise on (dB)
+     - sndr_db
+     - 69.29
+     - 70.82
+   * - SFDR, 4096 samples, noise on (dB)
+     - sfdr_db
+     - 93.32
+     - 94.86
+
+sndr_model holds at 70.8 dB. model_agreement does not. On the sine bench's stimulus at tt the
+model gives 120.06 dB and the transistors 108.62 dB, 11.4 dB apart against the 3 dB row. h3 sets
+both (-120.1 against -112.6 dBc), about 2 uV at the output, near the 118.8 dB floor of the
+spectrum benches. signoff/pending lists it.
+
+The fault sampling_gate_slip now cuts sample_w from 40 to 4 um, which leaves 0.5 um fingers. At
+ss_cold that width is outside a valid bin of the lvt model, and ngspice stops in the sampling
+deck on BSIM's parameter check (Pclm negative). The model bench then prints no sndr_db, and the
+row fails because it cannot run. That is how the fault is caught, not by a lower SNDR: a valid
+narrow switch (4 um in 4 fingers) gave 247 ohm at vcm and 5.4 ohm of change at ss_cold, and a
+lag-term h3 of -134 dBc, which the model's SNDR would not show. The fault has not been run
+through ``signoff run`` on this netlist.
 
 Margin round before drawing
 ---------------------------
@@ -731,6 +960,9 @@ a tenth of their conductance), 833 ohm of change, h3 of -57.0 dBc and sndr_db 56
 sndr_model fails. The bias resistor at twice its length, the first candidate, was worked the same
 way and left sndr_db at 70.3 dB (design review R11).
 
+These figures are from the transmission gates. The section on sampling switches says how the
+fault acts on the bootstrapped switches.
+
 Drawn schematics
 ----------------
 
@@ -791,8 +1023,11 @@ Benches and flows
    * - benches/clocks.spice
      - supply, reference and 100 ns clocks
    * - benches/sine_input.spice, sine_drive.spice
-     - the coherent input and the run of the sine bench, shared with its floor twin; the
-       held-input run (sine_held.spice) shares the run
+     - the coherent input at the deck's fin and the run of the sine bench, shared with its
+       floor twin and with sine_nyquist.spice (31 cycles in 64 samples)
+   * - benches/sine_held_input.spice
+     - the input held at each sample, at the deck's fin, for sine_held.spice and
+       sine_held_nyquist.spice, which share the sine bench's run
    * - benches/step_drive.spice
      - sources, clocks and the run of the step bench, shared with its floor twin
    * - benches/core_wires.spice

@@ -8,7 +8,7 @@ during P2, and drives 1 pF a side into the next stage. It runs from 1.71 to 1.89
 
 ```
             +----------------------------- stage ------------------------------+
- vinp ----->| tgate P1 --> Cs, Cf bottom plates                                 |
+ vinp ----->| bootswitch P1 --> Cs, Cf bottom plates                            |
  vinn ----->|                 |                                                 |
             |     Cs/Cf array (core) --- top plates = OTA inputs --- tgate P1E --|<---- vcm
  vcm  ----->| tgate P2: Cs bottom -> vcm, Cf bottom -> same-side output         |
@@ -16,7 +16,7 @@ during P2, and drives 1 pF a side into the next stage. It runs from 1.71 to 1.89
             |   core: ota_main + booster_n + booster_p + capacitor array  ------|----> voutp, voutn
             |   cmfb: switched-capacitor CMFB, senses the outputs, drives cmc   |      (1 pF each)
             |   bias: self-biased cascode generator with start-up, feeds all    |
- p1, p1e,-->|   clkbuf x3: true and complement gate drives for every tgate      |
+ p1, p1e,-->|   clkbuf x3: true and complement gate drives for every switch     |
  p2         +-------------------------------------------------------------------+
 ```
 
@@ -56,13 +56,27 @@ the ranges.
 | sfdr_low_supply | at least 66 dB | 83.4 dB | ff_hot at 1.71 V | extracted core |
 | settling_hot | at most 40 ns | 20.7 ns | ss_cold at 105 C | extracted core |
 
+The sampling switches have since become bootstrapped NMOS switches, and a row was added for the
+SFDR near Nyquist. No CI run has judged that netlist yet. Its `signoff sim` runs, with the core
+extracted, are below against the table above (Verification, section Sampling switches).
+
+| Row | Limit | Worst before | Worst with the bootstrapped switches | Where |
+| --- | --- | --- | --- | --- |
+| sfdr_nyquist, 4.84375 MHz, 64 samples | at least 72 dB | 63.2 dB, missed | 79.55 dB | ss_cold |
+| sfdr, 1.09375 MHz | at least 66 dB | 74.8 dB at ss_cold | 108.6 dB | tt |
+| settling | at most 40 ns | 23.4 ns | 19.99 ns | ss_cold |
+| function | at most 0.1% | 0.0102% at ff_hot | 0.0060% | tt |
+| power | at most 6 mW | 4.94 mW | 4.96 mW | tt |
+| model_agreement | at most 3 dB | 0.13 dB | 11.4 dB, missed | tt |
+
 `signoff run signoff/core.toml` signs off the drawn core alone: DRC in the kit's KLayout deck and
 in Magic's full rules, LVS in netgen, a capacitance-only extraction, the settling row on the step
 bench with the core extracted, and the planted layout slip.
 
 What is not met stands in signoff/pending, which CI prints: the stretch row settling_fast, the
 top-plate common mode of one linear bench at ff_hot (6.1 mV against 5 mV), the model's lag term
-against the whole sampling network at tt (1.3 dB against 1 dB), and signoff's table label.
+against the whole sampling network at tt (1.3 dB against 1 dB), signoff's table label, and the
+model's agreement with the transistors at tt since the bootstrapped switches.
 
 ## Use
 
@@ -91,7 +105,7 @@ The flows behind these targets and the benches' shared files are listed in doc/v
 
 | folder | content |
 | --- | --- |
-| xschem/ | leaf cells drawn in xschem (ota_main, booster_n, booster_p, bias, cmfb, tgate, clkbuf) |
+| xschem/ | leaf cells drawn in xschem (ota_main, booster_n, booster_p, bias, cmfb, tgate, bootswitch, clkbuf) |
 | spice/ | core.spice and stage.spice, the hand-written levels above the leaf cells, and core_open.spice for the linear benches |
 | layout/ | Magic Tcl scripts of the core: ota_main, the boosters, the capacitor array, the top, and the drawing procedures they share |
 | model/ | the real-number SystemVerilog model of the stage and its testbench |
