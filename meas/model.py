@@ -202,21 +202,23 @@ def noise_parameters(folder, cs, cf, temp_k):
     return {"amp_noise_v2": amp_uv2 * 1e-12, "ktc_v2": 2.0 * BOLTZMANN * temp_k * (cs + cf) / cf ** 2}
 
 
-# static error of the clocked staircase, second sample of each held level
-# The fit keeps the offset and the odd part only. The staircase climbs one way, so its even part
-# is history, which the sine (visiting each level from both sides) does not show.
+# static error of the clocked staircase, every read after the warm-up
+# Both reads of each level are fitted, because near the numerical floor a fit to half of them
+# follows their scatter. Each level is reached by the same step, so the memory that the first
+# read carries is a constant, which the offset takes. The fit keeps the offset and the odd part
+# only. The staircase climbs one way, so its even part is history, which the sine (visiting each
+# level from both sides) does not show.
 def static_error(folder, cs, cf, beta, inv_gain, order, skip=2):
     wave = read_wrdata(Path(folder) / "stage.txt")
     pairs = stage_pairs(wave)
     vin, vd = pairs["vin"][skip:], pairs["vd"][skip:]
-    held = np.flatnonzero(np.abs(np.diff(vin)) < 1e-4) + 1
     powers = [0] + list(range(1, order + 1, 2))
-    if len(np.unique(np.round(vin[held], 6))) < len(powers):
+    if len(np.unique(np.round(vin, 6))) < len(powers):
         raise MeasError(f"stage.txt: too few held levels to fit order {order}")
-    ideal = (1.0 + cs / cf) * vin[held]
+    ideal = (1.0 + cs / cf) * vin
     gain_part = -ideal / beta * np.polynomial.polynomial.polyval(ideal, inv_gain)
     columns = np.column_stack([ideal ** power for power in powers])
-    fit, *_ = np.linalg.lstsq(columns, vd[held] - ideal - gain_part, rcond=None)
+    fit, *_ = np.linalg.lstsq(columns, vd - ideal - gain_part, rcond=None)
     err = np.zeros(5)
     for power, value in zip(powers[1:], fit[1:]):
         err[power - 1] = value
@@ -226,7 +228,7 @@ def static_error(folder, cs, cf, beta, inv_gain, order, skip=2):
         "vos_v": fit[0] / (1.0 + cs / cf),
         "err": err,
         "bow_uv": float(np.max(np.abs(bow))) * 1e6,
-        "levels": len(np.unique(np.round(vin[held], 6))),
+        "levels": len(np.unique(np.round(vin, 6))),
     }
 
 
