@@ -582,13 +582,12 @@ model gives 120.06 dB and the transistors 108.62 dB, 11.4 dB apart against the 3
 both (-120.1 against -112.6 dBc), about 2 uV at the output, near the 118.8 dB floor of the
 spectrum benches. signoff/pending lists it.
 
-The fault sampling_gate_slip now cuts sample_w from 40 to 4 um, which leaves 0.5 um fingers. At
-ss_cold that width is outside a valid bin of the lvt model, and ngspice stops in the sampling
-deck on BSIM's parameter check (Pclm negative). The model bench then prints no sndr_db, and the
-row fails because it cannot run. That is how the fault is caught, not by a lower SNDR: a valid
-narrow switch (4 um in 4 fingers) gave 247 ohm at vcm and 5.4 ohm of change at ss_cold, and a
-lag-term h3 of -134 dBc, which the model's SNDR would not show. The fault has not been run
-through ``signoff run`` on this netlist.
+The fault sampling_gate_slip now cuts sample_w from 40 to 4 um, which leaves 0.5 um fingers. It
+is no longer caught. ``signoff sim signoff/decabo.toml model --corner ss_cold`` with the patch
+applied (2026-12-25, 23:28 UTC, final cell) gave 279.3 ohm at vcm and 10.9 ohm of change, a
+lag-term h3 of -136.6 dBc and sndr_db 70.82 dB, the same as without it. The boosted switch keeps
+its on-resistance nearly constant at any width, so a narrow switch only adds a linear lag, which
+the model's SNDR does not see. signoff/pending lists the fault.
 
 Margin round before drawing
 ---------------------------

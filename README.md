@@ -75,8 +75,9 @@ bench with the core extracted, and the planted layout slip.
 
 What is not met stands in signoff/pending, which CI prints: the stretch row settling_fast, the
 top-plate common mode of one linear bench at ff_hot (6.1 mV against 5 mV), the model's lag term
-against the whole sampling network at tt (1.3 dB against 1 dB), signoff's table label, and the
-model's agreement with the transistors at tt since the bootstrapped switches.
+against the whole sampling network at tt (1.3 dB against 1 dB), signoff's table label, and, since
+the bootstrapped switches, the model's agreement with the transistors at tt and the planted
+sampling fault, which the model no longer catches.
 
 ## Use
 
