@@ -762,12 +762,13 @@ it also runs the sine bench's own deck on transistors, beside the block simulati
    * - Block simulation
      - Deck
      - Parameters
-   * - sampling gate DC sweep at its clock levels, 0.6 to 1.2 V
+   * - sampling switch in a clocked transient at each input level, 0.6 to 1.2 V, read in P1
      - benches/model/sampling.spice
-     - Ron(v), a quartic about vcm; the top-plate gate's resistance
-   * - AC of one side's sampling network at each input level, 1 MHz
+     - Ron(v), a quartic about vcm; the top-plate gate's resistance from an operating point
+   * - one side's sampling network in the same transient, its source ramping through the level
      - benches/model/sampling.spice
-     - Cg(v), the gates' capacitance at the input; the lag of the whole network for comparison
+     - Cg(v), the switches' capacitance at the input; the lag of the whole network for
+       comparison
    * - capacitors at 1 MHz
      - benches/model/sampling.spice
      - Cs, Cf
