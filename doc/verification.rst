@@ -687,13 +687,12 @@ model gives 120.06 dB and the transistors 108.62 dB, 11.4 dB apart against the 3
 both (-120.1 against -112.6 dBc), about 2 uV at the output, near the 118.8 dB floor of the
 spectrum benches. signoff/pending lists it.
 
-The fault sampling_gate_slip now cuts sample_w from 40 to 4 um, which leaves 0.5 um fingers. At
-ss_cold that width is outside a valid bin of the lvt model, and ngspice stops in the sampling
-deck on BSIM's parameter check (Pclm negative). The model bench then prints no sndr_db, and the
-row fails because it cannot run. That is how the fault is caught, not by a lower SNDR: a valid
-narrow switch (4 um in 4 fingers) gave 247 ohm at vcm and 5.4 ohm of change at ss_cold, and a
-lag-term h3 of -134 dBc, which the model's SNDR would not show. The fault has not been run
-through ``signoff run`` on this netlist.
+The fault sampling_gate_slip now cuts sample_w from 40 to 4 um, which leaves 0.5 um fingers. It
+is no longer caught. ``signoff sim signoff/decabo.toml model --corner ss_cold`` with the patch
+applied (2026-12-25, 23:28 UTC, final cell) gave 279.3 ohm at vcm and 10.9 ohm of change, a
+lag-term h3 of -136.6 dBc and sndr_db 70.82 dB, the same as without it. The boosted switch keeps
+its on-resistance nearly constant at any width, so a narrow switch only adds a linear lag, which
+the model's SNDR does not see. signoff/pending lists the fault.
 
 Margin round before drawing
 ---------------------------
@@ -868,12 +867,13 @@ it also runs the sine bench's own deck on transistors, beside the block simulati
    * - Block simulation
      - Deck
      - Parameters
-   * - sampling gate DC sweep at its clock levels, 0.6 to 1.2 V
+   * - sampling switch in a clocked transient at each input level, 0.6 to 1.2 V, read in P1
      - benches/model/sampling.spice
-     - Ron(v), a quartic about vcm; the top-plate gate's resistance
-   * - AC of one side's sampling network at each input level, 1 MHz
+     - Ron(v), a quartic about vcm; the top-plate gate's resistance from an operating point
+   * - one side's sampling network in the same transient, its source ramping through the level
      - benches/model/sampling.spice
-     - Cg(v), the gates' capacitance at the input; the lag of the whole network for comparison
+     - Cg(v), the switches' capacitance at the input; the lag of the whole network for
+       comparison
    * - capacitors at 1 MHz
      - benches/model/sampling.spice
      - Cs, Cf
