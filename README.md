@@ -93,7 +93,7 @@ pytest, and `signoff`, the project's sign-off tool, installed on the machine. On
 pictures need cairosvg.
 
 ```
-make                              # netlists, then the sine bench at tt
+make                              # netlists, layout, then the stage bench at tt
 make layout                       # the drawn core, build/layout/core.gds
 make test                         # what CI runs: measurement and model tests, then signoff run on signoff/*.toml
 make sim BENCH=step CORNER=ss_cold
