@@ -570,3 +570,7 @@ gain"). Carrying it to a 1.8 V supply on SKY130 changed the following.
 - The main amplifier's sinks are split into a fixed part on vbn and a part on cmc (360 and
   220 uA at tt), so the common-mode loop steers about a third of the sink current and its gain
   stays moderate.
+- The bias generator takes a power-down input. With pd high it pulls every bias line to the rail
+  that turns its devices off and opens the supply of its start-up branch, so a monitor ADC can
+  turn the stage off between conversions. Its resistors are res_high_po_1p41, a width that the
+  kit's layout generator draws, so the drawn bias is the simulated one.

@@ -144,3 +144,45 @@ Bias resistor fault that would not fail
     sndr_db at 70.3 dB, because the sine's largest step between samples (0.54 V) still slews and
     settles in the phase. Fix: the planted fault is the sampling gates' widths at a tenth, which
     the model carries through Ron and Cg.
+
+Default target without the layout
+    On a fresh clone with an empty HOME, ``make`` stopped after 2 s because signoff/decabo.toml
+    names the drawn core's GDS and the default target built only the netlists. Fix: every target
+    that simulates builds the netlists and the layout first, ``make`` runs the stage bench at tt,
+    and CI runs ``make`` on its clean checkout before ``make test``.
+
+Offset operating point on the transient fallback
+    On 2 of the 30 mismatch seeds the offset bench's operating point converged only through
+    ngspice's transient fallback. The run starts in P1 with the amplifier open loop, so its
+    outputs had no well-defined DC level. Fix: the clocked decks hold both outputs at vcm for the
+    operating point, beside cmc, and release them at t = 0.
+
+Transmission gates near Nyquist
+    At 31 cycles in 64 samples the transmission gates gave 63.2 dB of SFDR at ss_cold against the
+    72 dB row, and 104.4 dB with the input held at each sample, so tracking set it: their 66 ohm
+    of on-resistance change works on a slope 4.4 times that at 1.09 MHz. Fix: the four sampling
+    gates are bootstrapped NMOS switches (xschem/bootswitch.sch), 79.6 dB at ss_cold.
+
+Boosted switch over the device rating
+    The first bootstrapped switch met the Nyquist row, but its boost capacitor's bottom plate
+    dipped 0.42 V below vss at the P1 edge and several devices saw more than 1.95 V between two
+    terminals. Fix: M2 and M4 widened and M5 narrowed, M7 gated from g, M6 at 1 um with its body
+    on cb, and M8 four times M9. Every pair but the switch's own gate-to-bulk stays within 1.95 V.
+
+Model agreement lost with the bootstrapped switches
+    The switches took the tt SFDR from 83.8 to over 108 dB, where the model and the transistors
+    were 11.4 dB apart. The transistors' figure came from the common-mode loop's start-up tail in
+    the first samples, and the model's from a static-error fit that followed the scatter of half
+    of the staircase's reads. Fix: the clocked decks start with the outputs held at vcm, and the
+    fit takes both reads of each level.
+
+Sampling fault no longer caught
+    With the bootstrapped switches, the sampling widths at a tenth left sndr_model at 70.8 dB,
+    because the boosted switch keeps its on-resistance flat at any width. Three more slips were
+    not caught either (Verification, Model fault). Fix: the planted slip takes the gate of M2
+    from the clock pin instead of the boosted node, which the model reads as an open switch.
+
+Sweep with a real cycle count
+    The first SFDR sweep ran its simulations and would have failed in the post, because signoff
+    gives a swept parameter as a real number (3.0), which the spectrum's cycle count refuses. It
+    was stopped before it reached the post. Fix: the sweep's post strips the fraction.

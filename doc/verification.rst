@@ -344,13 +344,43 @@ tt on 2026-12-25. SFDR was 118.8 dB, 43 dB beyond the worst transistor figure (7
 ss_cold). The step settled in 8.49 ns, against 8.56 ns for the one-pole time constant of that
 network (beta 0.426, 4.07 pF load) to 0.05%.
 
-Start from zero
----------------
+Start of the clocked benches
+----------------------------
 
-The clocked benches start inside P1 with cmc set near its settled level. The start-up bench starts
-every node from zero. In the sign-off run at tt it settles to 0.799995 V for +0.4 V of input,
-and the stage bench gives 0.799995 V for the same level (its last sample) from its near-converged
-start.
+The clocked benches start inside P1, where the amplifier runs open loop, with cmc set near its
+settled level and both outputs held at vcm for the operating point (design review D8). They are
+released at t = 0. The start-up bench starts every node from zero. In the sign-off run of 18:22
+UTC at tt it settled to 0.799995 V for +0.4 V of input, and the stage bench gave 0.799995 V for
+the same level (its last sample) from its near-converged start.
+
+Before the outputs were held, the operating point of the offset bench converged only by ngspice's
+transient fallback on 2 of the 30 seeds (8 and 19), and the other clocked benches started with the
+outputs wherever the open-loop operating point put them (0.37 V at tt). The CMFB sense caps then
+took their charge from that point, and the common-mode loop worked it off over the first ten or so
+samples. ``signoff sim signoff/decabo.toml offset --corner tt --samples 30`` on 2026-12-25 gave
+these results.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (UTC)
+     - Outputs at the operating point
+     - Seeds on the transient fallback
+     - Offset sigma (mV)
+   * - 22:13
+     - free
+     - 2 (8 and 19)
+     - 1.534
+   * - 22:30
+     - held at vcm
+     - none
+     - 1.532
+
+On the sine bench at tt with the bootstrapped switches, the residual of a sine fitted to the
+samples decayed from 76 uV at the second sample by about 0.7 a sample, and was still 30 uV at the
+fifth, the first one that the spectrum takes. It put spurs of -108.6 dBc in the lowest bins, which
+set the transistors' SFDR there. With the outputs held it fell to 112.9 dB, set by h3 (model bench
+at tt, 23:36 UTC).
 
 Bias resistors at drawn widths
 ------------------------------
@@ -682,17 +712,28 @@ UTC (ss_cold), core extracted, on the cell before M6's body moved to cb.
      - 93.32
      - 94.86
 
-sndr_model holds at 70.8 dB. model_agreement does not. On the sine bench's stimulus at tt the
-model gives 120.06 dB and the transistors 108.62 dB, 11.4 dB apart against the 3 dB row. h3 sets
-both (-120.1 against -112.6 dBc), about 2 uV at the output, near the 118.8 dB floor of the
-spectrum benches. signoff/pending lists it.
+sndr_model holds at 70.8 dB. model_agreement did not at first. On the sine bench's stimulus at tt
+the model gave 120.06 dB and the transistors 108.62 dB, 11.4 dB apart against the 3 dB row. Two
+causes were found and mended.
 
-The fault sampling_gate_slip now cuts sample_w from 40 to 4 um, which leaves 0.5 um fingers. It
-is no longer caught. ``signoff sim signoff/decabo.toml model --corner ss_cold`` with the patch
-applied (2026-12-25, 23:28 UTC, final cell) gave 279.3 ohm at vcm and 10.9 ohm of change, a
-lag-term h3 of -136.6 dBc and sndr_db 70.82 dB, the same as without it. The boosted switch keeps
-its on-resistance nearly constant at any width, so a narrow switch only adds a linear lag, which
-the model's SNDR does not see. signoff/pending lists the fault.
+- The transistors' SFDR was set by the start-up tail of the common-mode loop in the first samples
+  of the record (Start of the clocked benches). With the outputs held at vcm for the operating
+  point the transistors gave 112.9 dB, set by h3 (-112.93 dBc), and the model 109.15 dB, 3.78 dB
+  apart (model bench at tt, 23:36 UTC).
+- The static error e(vout) was fitted to the second read of each staircase level only. At about
+  2 uV of h3 the eight reads scatter by a few uV, and the cubic follows the scatter. Each level is
+  reached by the same step, so the memory that the first read carries (5 to 7 uV) is a constant
+  that the fit's offset takes. Fitted to both reads, the same run's data give a model h3 of
+  -112.68 dBc, 0.25 dB from the transistors.
+
+The sign-off run gives the figure that counts (Sign-off run, above).
+
+The fault sampling_gate_slip used to cut the sampling widths to a tenth. On the bootstrapped
+switch that slip is no longer caught. ``signoff sim signoff/decabo.toml model --corner ss_cold``
+with sample_w cut from 40 to 4 um (2026-12-25, 23:28 UTC, final cell) gave 279.3 ohm at vcm and
+10.9 ohm of change, a lag-term h3 of -136.6 dBc and sndr_db 70.82 dB. The boosted switch keeps its
+on-resistance nearly constant at any width, so a narrow switch only adds a linear lag, which the
+model's SNDR does not see. Model fault, below, gives the slip that replaced it.
 
 Margin round before drawing
 ---------------------------
@@ -1057,16 +1098,47 @@ not memory.
 Model fault
 ~~~~~~~~~~~
 
-The fault sampling_gate_slip drops a zero from the sampling widths in the stage's .param line, so
-every sampling gate is a tenth of its width. Before it was run, its effect was worked on the model
-with the ss_cold parameters and Ron scaled ten times: Ron near 920 ohm at vcm and sndr_db 59.2 dB,
-under the 62 dB row. The fault run gave Ron of 1175 ohm at vcm (the 0.5 um fingers lose more than
-a tenth of their conductance), 833 ohm of change, h3 of -57.0 dBc and sndr_db 56.7 dB, so
-sndr_model fails. The bias resistor at twice its length, the first candidate, was worked the same
-way and left sndr_db at 70.3 dB (design review R11).
+With the transmission gates, the fault sampling_gate_slip dropped a zero from the sampling widths in
+the stage's .param line, so every sampling gate was a tenth of its width. Before it was run, its
+effect was worked on the model with the ss_cold parameters and Ron scaled ten times: Ron near 920
+ohm at vcm and sndr_db 59.2 dB, under the 62 dB row. The fault run gave Ron of 1175 ohm at vcm,
+833 ohm of change, h3 of -57.0 dBc and sndr_db 56.7 dB, so sndr_model failed. The bias resistor at
+twice its length, the first candidate, was worked the same way and left sndr_db at 70.3 dB (design
+review R11).
 
-These figures are from the transmission gates. The section on sampling switches says how the
-fault acts on the bootstrapped switches.
+On the bootstrapped switches the slip is a wire in the switch's sheet: the gate of M2, which ties
+the boost capacitor's bottom plate to the input during P1, is taken from the clock pin instead of
+the boosted node g. Each candidate was run by ``signoff sim signoff/decabo.toml model --corner
+ss_cold`` with its patch on a copy, on 2026-12-25, and the expectation written before each run is
+given beside its result.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slip
+     - Expected
+     - Result
+   * - sample_w at a tenth (23:28 UTC)
+     - not worked before the run
+     - 279 ohm at vcm, 10.9 ohm of change, sndr_db 70.82 dB, not caught
+   * - M1's gate on clk instead of g
+     - under 40 dB, or a failed fit
+     - the model's output held no tone, so the bench stopped with no figure, which is no catch
+   * - boost capacitor at 7 by 7 um instead of 22 by 22
+     - 40 to 55 dB
+     - 70 ohm at vcm, 47 ohm of change, sndr_db 69.70 dB, not caught
+   * - Rb at Rcn's length (107.28 um, four times)
+     - 20 to 40 dB, from a sixteenth of the slew current
+     - slew rate 25.5 V/us against 132, sndr_db 68.51 dB, not caught
+   * - M2's gate on clk instead of g
+     - 55 to 68 dB
+     - Ron 130 kohm at vcm, sndr_db 5.49 dB, caught
+
+The expectations were far off for every candidate but the first, because none was worked on the
+model beforehand as the transmission gates' slip was. The constant-gm bias moved the slew current
+by a factor of five, not sixteen, for a resistor four times as long. With M2's slip the sampling
+deck reads the switch as open (130 kohm at vcm). How the slip keeps the boost from the switch's
+gate was not traced. The planted patch is the last row.
 
 Drawn schematics
 ----------------
@@ -1135,6 +1207,12 @@ Benches and flows
        sine_held_nyquist.spice, which share the sine bench's run
    * - benches/step_drive.spice
      - sources, clocks and the run of the step bench, shared with its floor twin
+   * - benches/sine_sweep.spice
+     - the sine bench at fin = cycles x 10 MHz / 64, with cycles set by the run, for the SFDR
+       sweep
+   * - benches/pd_current.spice, wake_up.spice
+     - the stage with pd high and the clocks low, and the stage released from power-down with
+       the clocks starting at the fall of pd
    * - benches/core_wires.spice
      - lumped wire loads of the core for the linear benches, estimated from the extraction of
        the drawn core (``signoff extract signoff/core.toml core``, 2026-12-25, ten Co units a
@@ -1162,9 +1240,15 @@ Benches and flows
    * - ``tclsh flow/bench_times.tcl RUNFOLDER``
      - the seconds from each bench run's deck to its last log in a finished signoff run, and the
        sum for each bench
-   * - ``tclsh flow/crossings.tcl [CORNER...]``
-     - the shortest bench of each block at every crossing (``make crossings``). A missed row is
-       printed and the flow goes on. A bench that gives no figure stops it.
+   * - ``tclsh flow/crossings.tcl [--benches "BENCH..."] [CORNER...]``
+     - the shortest bench of each block at every crossing, and pd_current and wake_up at ss,
+       105 C, 1.71 V and ff, -40 C, 1.89 V (``make crossings``, with CROSSING_BENCHES to run
+       only some benches). A missed row is printed and the flow goes on. A bench that gives no
+       figure stops it.
+   * - ``tclsh flow/sfdr_sweep.tcl``
+     - the sine bench's stimulus at 3, 7, 15, 23 and 31 cycles in 64 samples at tt, ss_cold and
+       ff_hot, from flow/sfdr_sweep.toml, with a table of SFDR, h2, h3, h5 and SNDR in
+       build/sfdr_sweep/sweep.csv (``make sfdr-sweep``)
    * - ``tclsh flow/mismatch.tcl``
      - the step bench at ss_cold and the stage bench at tt on 30 fixed mismatch seeds, each
        sample and the worst (``make mismatch``)

@@ -100,7 +100,9 @@ make sim BENCH=step CORNER=ss_cold
 make sim BENCH=model CORNER=ss_cold   # block simulations, parameters and the model at one corner
 make mismatch                     # step at ss_cold and stage at tt on 30 seeds, outside CI
 make crossings                    # shortest bench of each block at the crossings, outside CI
-make plots                        # datasheet curves from the last signoff run
+make crossings CROSSING_BENCHES="pd_current wake_up"   # some benches only
+make sfdr-sweep                   # SFDR at five input frequencies and three corners, outside CI
+make plots                        # datasheet curves from the last signoff run and the sweep
 make schematic-images             # pictures of ota_main and the boosters
 ```
 
