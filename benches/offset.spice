@@ -19,7 +19,7 @@ vinn vinni 0 0.9
 * operating point, which otherwise failed on some mismatch seeds, and are released at t = 0.
 .ic v(xdut.cmc)=0.77 v(voutp)=0.9 v(voutn)=0.9
 
-.options reltol=1e-5
+.options reltol=1e-4
 .save v(voutp) v(voutn) v(p2)
 
 .control

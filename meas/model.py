@@ -208,7 +208,7 @@ def noise_parameters(folder, cs, cf, temp_k):
 # read carries is a constant, which the offset takes. The fit keeps the offset and the odd part
 # only. The staircase climbs one way, so its even part is history, which the sine (visiting each
 # level from both sides) does not show.
-def static_error(folder, cs, cf, beta, inv_gain, order, skip=2):
+def static_error(folder, cs, cf, beta, inv_gain, order, skip=3):
     wave = read_wrdata(Path(folder) / "stage.txt")
     pairs = stage_pairs(wave)
     vin, vd = pairs["vin"][skip:], pairs["vd"][skip:]

@@ -144,10 +144,10 @@ LEVELS = np.linspace(-0.4, 0.4, 8)
 
 
 def write_staircase(folder, output):
-    # Two warm-up periods, then each level for two periods; levels change 60 ns into a period
-    periods = 2 + 2 * len(LEVELS)
+    # Three warm-up periods, then each level for two periods; levels change 60 ns into a period
+    periods = 3 + 2 * len(LEVELS)
     time = grid(periods)
-    held = np.concatenate(([LEVELS[0]] * 2, np.repeat(LEVELS, 2)))
+    held = np.concatenate(([LEVELS[0]] * 3, np.repeat(LEVELS, 2)))
     index = np.clip(np.floor((time - 60e-9) / PERIOD).astype(int) + 1, 0, periods - 1)
     vin = held[index]
     reads = np.clip(np.floor((time - 50e-9) / PERIOD).astype(int), 0, periods - 1)
@@ -166,8 +166,8 @@ def test_static_error_keeps_the_odd_part(tmp_path):
 
 
 def test_static_error_skips_the_warm_up(tmp_path):
-    # A start-up error on the two warm-up reads must not reach the fit
-    write_staircase(tmp_path, lambda v, k: 2 * v + np.where(k < 2, 1e-3, 0.0))
+    # A start-up error on the three warm-up reads must not reach the fit
+    write_staircase(tmp_path, lambda v, k: 2 * v + np.where(k < 3, 1e-3, 0.0))
     figures = model.static_error(tmp_path, 1e-12, 1e-12, 0.5, [0.0], 3)
     assert figures["bow_uv"] < 1e-3
     assert figures["vos_v"] == pytest.approx(0.0, abs=1e-9)
