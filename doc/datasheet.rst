@@ -166,8 +166,9 @@ outputs.
 Power-down
 ----------
 
-With pd high, the bias generator pulls each of its lines to the rail that turns off the devices
-it drives, so vbp, vcp and vrefp go to vdd and vbn, vcn and vrefn to vss. Every path from vdd to
+With pd high, the bias generator pulls each of its output lines, its cascode lines and nbias to
+the rail that turns off the devices they drive, so vbp, vcp, vrefp and pcas go to vdd and vbn,
+vcn, vrefn, ncas and nbias to vss. pbias floats behind the cascodes on pcas. Every path from vdd to
 vss in the amplifier and the boosters then passes through a device whose gate sits at its off
 rail. The generator also opens the supply of its start-up branch and holds the start node at vss.
 The clock buffers, switches and CMFB are static and draw only leakage while the clocks are low.

@@ -186,3 +186,12 @@ Sweep with a real cycle count
     The first SFDR sweep ran its simulations and would have failed in the post, because signoff
     gives a swept parameter as a real number (3.0), which the spectrum's cycle count refuses. It
     was stopped before it reached the post. Fix: the sweep's post strips the fraction.
+
+Operating point lost at ss_cold with the power-down pulls
+    With power-down pull devices on all twelve bias lines, every bench that starts from an
+    operating point (gain, loops, stage, step, sine, sine_nyquist) fell back to ngspice's
+    transient operating point at ss_cold, and the gain bench's first point sat at -0.40 V
+    instead of -0.8 V. Runs with only the pull-ups or only the pull-downs converged, and so did a
+    run without the pulls on pbias and nbias. With nbias floating too, M11 drew 88 uA at tt in
+    power-down from the pull-up on vcp. Fix: pbias alone floats in power-down, because every
+    mirror on it feeds a cascode on pcas, which is pulled to vdd.

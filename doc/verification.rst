@@ -229,7 +229,27 @@ in 24.3 ns. The sine bench at ff, 105 C, 1.71 V gives 83.4 dB of SFDR.
 The clock buffer kept its edges within 0.02 ns of each other and under 0.16 ns at every crossing,
 and the bias generator started in 1.0 to 1.3 us with its start-up branch under 0.05 uA.
 
-Two findings came from these runs.
+``make crossings CROSSING_BENCHES="pd_current wake_up"`` ran the power-down benches at the two
+crossings that bound leakage and speed, on 2026-12-26 from 00:45 UTC, with the bootstrapped
+switches and the core extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Power-down current (uA)
+     - Wake-up (us)
+   * - ss, 105 C, 1.71 V
+     - 0.191
+     - 1.10
+   * - ff, -40 C, 1.89 V
+     - 0.0055
+     - 0.30
+
+Both stay inside the rows pd_current (27 uA) and wake_up (5 us), and the slow crossing at 105 C
+also meets the 1 uA that pd_current_typical asks at tt.
+
+Two findings came from the first crossing runs.
 
 - The first step bench ended each stretched P2 48 ns before the next P1. With every switch open
   the amplifier ran to the rail, booster_p saturated, and settling at ss, 105 C, 1.71 V took
@@ -463,17 +483,18 @@ the stage was checked for a device held off in every path from vdd to vss:
 - booster_n. The tail Mt is on vbp. The other paths from vdd start at Mu1, Mu2, Md, Mq1 or Mq3
   and reach vss only through Mcp1 and Mcp2 (vcp) or the sense tails Mqt1 and Mqt2 (vbn).
 - booster_p. Every path starts at Mk1, Mk2, Mqt1 or Mqt2, all on vbp.
-- bias. Each mirror from vdd (M3, M4, M5, M7, M8, M9) is on pbias and each sink to vss (M1, M2,
-  M6, M10, M11, M12) on nbias. The diode-connected replicas sit with their gate at their source
-  (Mbp, Mcp, Mrefp and My at vdd, Mbn, Mx, Mcn and Mrefn at vss). MS6 opens the start-up branch,
-  and the PMOS of the inverter that makes pdb is off.
+- bias. pbias floats, and each mirror on it (M3, M4, M5, M7, M8, M9) feeds a cascode on pcas,
+  held at vdd. Each sink to vss (M1, M2, M6, M10, M11, M12) is on nbias, held at vss. The
+  diode-connected replicas sit with their gate at their source (Mbp, Mcp, Mrefp and My at vdd,
+  Mbn, Mx, Mcn and Mrefn at vss). MS6 opens the start-up branch, and the PMOS of the inverter
+  that makes pdb is off.
 - cmfb and the switches. They hold no DC path of their own.
 - clkbuf. Static inverters with the clocks low, so each holds one device off in each stage.
 
 ``signoff sim`` of the pd_current bench at ff_hot with the core on its schematic, with a device
 listing of the same operating point, gave 15.22 uA, of which 15.10 uA flows in the clock buffers'
 off pfet_01v8 devices (M3 and M7, 30 and 60 um at L = 0.15) and about 0.1 uA in the bias
-generator. The extracted core gives the same figure. Every bias line sat within 10 uV of its
+generator. The extracted core gives the same figure. Every pulled line sat within 10 uV of its
 rail. The bench's two averaging windows agree within 0.02% at every corner, so the transient
 had settled.
 

@@ -521,9 +521,11 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {holds start low in power-down,
 long for low leakage} 5900 -72 0 0 0.2 0.2 {}
 
-T {Power-down. While pd is high, pdb is low and the Mpd devices pull pbias, pcas, vbp,
-vcp and vrefp to vdd and nbias, ncas, vbn, vcn and vrefn to vss, so every branch here
-and in the core has a device held off. MS6 opens the start-up supply and MS7 holds
+T {Power-down. While pd is high, pdb is low and the Mpd devices pull pcas, vbp, vcp and
+vrefp to vdd and nbias, ncas, vbn, vcn and vrefn to vss, so every branch here and in
+the core has a device held off. pbias floats, because every mirror on it feeds a
+cascode on pcas, and a pull-up on it kept the operating point from converging at
+ss_cold. MS6 opens the start-up supply and MS7 holds
 start at vss. When pd falls, the start-up branch restarts the generator from zero
 current. The pull devices are minimum size, because in power-down they only hold
 the lines against leakage (within 10 uV of their rails at ff_hot, 105 C).} 6100 -940 0 0 0.25 0.25 {}
@@ -550,18 +552,6 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {minimum size} 6340 -225 0 0 0.2 0.2 {}
 
-N 6620 -720 6620 -630 {lab=vdd}
-N 6580 -600 6580 -520 {lab=pdb}
-N 6620 -570 6620 -460 {lab=pbias}
-N 6620 -600 6700 -600 {lab=vdd}
-N 6700 -720 6700 -600 {lab=vdd}
-C {lab_pin.sym} 6620 -460 3 0 {name=l41 lab=pbias}
-C {sky130_fd_pr/pfet_01v8.sym} 6600 -600 0 0 {name=Mpd_pbias L=0.15 W=0.42 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {minimum size, holds
-pbias at vdd} 6720 -612 0 0 0.2 0.2 {}
 N 6620 -90 6620 -200 {lab=nbias}
 N 6580 -60 6580 -130 {lab=pd}
 N 6620 -30 6620 120 {lab=vss}
