@@ -175,9 +175,10 @@ The clock buffers, switches and CMFB are static and draw only leakage while the 
 When pd falls, the start-up branch restarts the generator from zero current, as after a supply
 ramp, and the clocks can start at the same edge.
 
-The figures below come from ``signoff sim`` of the pd_current and wake_up benches on 2026-12-25,
+The figures below come from the CI run of 2026-12-26 that started at 01:08 UTC (Performance),
 with the core extracted. Wake-up is timed from the fall of pd, with +0.4 V of differential input,
-until every later sample stays within 1.6 mV of the final +0.8 V.
+until every later sample stays within 1.6 mV of the final +0.8 V. At the crossings (ss, 105 C,
+1.71 V and ff, -40 C, 1.89 V) ``make crossings`` gave 0.19 and 0.0055 uA and 1.10 and 0.30 us.
 
 .. list-table::
    :header-rows: 1
@@ -189,9 +190,9 @@ until every later sample stays within 1.6 mV of the final +0.8 V.
      - ff_hot
    * - supply current with pd high (uA)
      - at most 1 at tt, 27 elsewhere
-     - 0.024
+     - 0.026
      - 0.0003
-     - 15.2
+     - 16.2
    * - wake-up (us)
      - at most 5
      - 0.40
@@ -199,21 +200,22 @@ until every later sample stays within 1.6 mV of the final +0.8 V.
      - 0.90
 
 At ff_hot about 15.1 uA of the power-down current is the leakage of the clock buffers' off
-pfet_01v8 devices (M3 and M7 of each buffer, 90 um at L = 0.15), and the bias generator leaks
-about 0.1 uA.
+pfet_01v8 devices (M3 and M7 of each buffer, 90 um at L = 0.15), about 1 uA that of the four
+bootstrapped switches, and about 0.1 uA that of the bias generator.
 
 Performance
 -----------
 
 Figures from ``signoff run signoff/decabo.toml`` as ``make test`` ran it in the CI run of
-2026-12-25 that started at 18:22 UTC, which ended ``SIGNOFF PASS``. Each figure names its source.
-Extracted core means the core extracted from its layout with the rest of the stage on its
-schematic. Schematic means the linear benches on the schematic with the wire loads of the
-extraction. Model means the real-number model with the parameters that its block simulations gave
-at that corner. Corners: tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C, passives high), ff_hot (1.89 V,
-105 C, passives low). The model at ff_hot is not in CI. Its figure is from ``signoff sim
-signoff/decabo.toml model --corner ff_hot`` on the same commit. The last three rows are the
-project's own, at crossings of the ranges.
+2026-12-26 that started at 01:08 UTC, which ended ``SIGNOFF PASS``. Each figure names its source.
+Extracted core means the core extracted from its layout inside a stage whose other cells are on
+their schematics, until the whole stage is drawn. Signoff's own table calls these rows "on the
+schematic" for that reason. Schematic means the linear benches on the schematic with the wire
+loads of the extraction. Model means the real-number model with the parameters that its block
+simulations gave at that corner. Corners: tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C, passives
+high), ff_hot (1.89 V, 105 C, passives low). The model at ff_hot is not in CI. Its figure is from
+``signoff sim signoff/decabo.toml model --corner ff_hot`` on the same netlists (2026-12-26, 01:41
+UTC). The Nyquist, power-down and last three rows are the project's own.
 
 .. list-table::
    :header-rows: 1
@@ -225,29 +227,29 @@ project's own, at crossings of the ranges.
      - ff_hot
    * - settling of a 1.6 V step to 0.05% (ns), extracted core
      - at most 40 (20 stretch)
-     - 16.9
-     - 23.4
-     - 12.4
+     - 13.1
+     - 20.2
+     - 8.9
    * - SFDR, 1.09375 MHz, 1.6 Vpp, 64 samples (dB), extracted core
      - at least 66 (72 stretch)
-     - 83.8
-     - 74.8
-     - 108.3
-   * - SFDR, 4.84375 MHz, 1.6 Vpp, 64 samples (dB), extracted core, bootstrapped switches
+     - 113.0
+     - 111.0
+     - 109.6
+   * - SFDR, 4.84375 MHz, 1.6 Vpp, 64 samples (dB), extracted core
      - at least 72
-     - 108.65
-     - 79.55
-     - 109.09
+     - 112.0
+     - 79.8
+     - 110.7
    * - lowest DC gain over +-0.8 V (dB), schematic
      - at least 80
      - 102.4
      - 104.6
-     - 94.8
+     - 94.7
    * - phase margin, main loop (deg), schematic
      - at least 60
      - 83.5
-     - 84.3
-     - 82.0
+     - 84.5
+     - 81.9
    * - phase margin, booster_n and booster_p (deg), schematic
      - at least 45
      - 80.0, 69.9
@@ -257,25 +259,25 @@ project's own, at crossings of the ranges.
      - at least 45
      - 99.7
      - 96.8
-     - 104.9
+     - 105.0
    * - phase margin, booster_n and booster_p common mode (deg), schematic
      - at least 45
-     - 72.3, 61.3
-     - 75.3, 61.9
-     - 70.3, 59.7
+     - 72.5, 61.3
+     - 75.4, 62.0
+     - 70.4, 59.7
    * - start-up from a 1 us supply ramp (us), extracted core
      - at most 5
      - 1.90
-     - 2.60
-     - 1.70
+     - 2.70
+     - 1.80
    * - largest error of the staircase, offset removed (% of 1.6 V), extracted core
      - 0.05 at tt, 0.1 elsewhere
-     - 0.0075
-     - 0.0068
-     - 0.0102
+     - 0.0030
+     - 0.0013
+     - 0.0032
    * - input-referred offset, sigma of 30 seeds (mV), extracted core
      - at most 3
-     - 1.53
+     - 1.63
      -
      -
    * - dynamic range, estimate from .noise plus kT/C (dB), schematic
@@ -285,20 +287,30 @@ project's own, at crossings of the ranges.
      -
    * - power at 10 MS/s (mW), extracted core
      - at most 6
-     - 4.94
+     - 4.95
      -
      -
    * - SNDR of a 4096-sample sine, 1.6 Vpp, noise on (dB), model
      - at least 62 at ss_cold
-     - 69.18
-     - 69.88
-     - 67.62
+     - 69.29
+     - 70.83
+     - 67.59
    * - model's SFDR against the transistors' on the sine bench's stimulus (dB), model and
        extracted core
      - at most 3 at tt
-     - 0.13
+     - 0.67
      -
      -
+   * - supply current in power-down (uA), extracted core
+     - at most 1 at tt, 27 elsewhere
+     - 0.026
+     - 0.0003
+     - 16.2
+   * - wake-up from the fall of pd (us), extracted core
+     - at most 5
+     - 0.40
+     - 0.50
+     - 0.90
    * - DC gain at 1.71 V, ff, 105 C (dB), schematic
      - at least 80
      -
@@ -308,27 +320,22 @@ project's own, at crossings of the ranges.
      - at least 66
      -
      -
-     - 83.4
+     - 90.0
    * - settling at 105 C, ss, 1.71 V (ns), extracted core
      - at most 40
      -
-     - 20.7
+     - 16.9
      -
 
 The dynamic range is an estimate: ngspice has no periodic noise analysis and its devices make no
 noise in a transient, so the figure adds the .noise of the amplify state (1 kHz to 10 GHz,
-2.18e-8 V2 at the output at tt, with the extraction's wire loads) to the kT/C of Cs and Cf
+2.20e-8 V2 at the output at tt, with the extraction's wire loads) to the kT/C of Cs and Cf
 carried to the output (2kT(Cs+Cf)/Cf^2, 1.66e-8 V2). Of the amplifier's part the sinks give 33%,
 the input pair 29%, the top sources 23% and the switches of the amplify state 3%, as the noise
 bench prints them.
 
-The stretch row settling_fast is missed (23.4 ns at ss_cold against 20), and signoff/pending
-lists it. The stretch row sfdr_high is met (74.8 dB against 72).
-
-The table's other rows are from the transmission gates that sampled the input before the
-bootstrapped switches. The Nyquist row and the reruns on the bootstrapped switches come from
-``signoff sim`` runs (Verification, section Sampling switches). Among those, the sine bench gives
-108.6 dB at tt and 112.1 dB at ss_cold, and the step settles in 19.99 ns at ss_cold.
+The stretch row settling_fast is missed (20.2 ns at ss_cold against 20), and signoff/pending
+lists it. The stretch row sfdr_high is met (109.6 dB against 72).
 
 Curves
 ------
@@ -345,9 +352,15 @@ phases of the step bench at each corner, against the 0.8 mV band and the 40 ns r
 
 .. image:: img/model_spectrum.png
 
-At tt the transistors and the model agree on the sine bench's stimulus, and h3 sets both. At
-ss_cold the model's 4096-sample sine with noise on shows the noise floor that sets its SNDR and the
-h3 of the sampling gates' tracking.
+At tt the transistors and the model agree on the sine bench's stimulus, and h3 sets both, near
+-112 dBc. At ss_cold the model's 4096-sample sine with noise on shows the noise floor that sets
+its SNDR.
+
+.. image:: img/sfdr_sweep.png
+
+The sweep plot shows the SFDR of a 1.6 Vpp output against input frequency up to Nyquist, from
+``make sfdr-sweep`` (2026-12-26, 00:41 UTC, core extracted), against the 72 dB row at Nyquist and
+the 66 dB row at 1.09 MHz. Verification, section SFDR against input frequency, gives its table.
 
 .. image:: img/gain.png
 
@@ -378,9 +391,7 @@ Each sample goes through these steps:
 - Read. The amplifier's integrated output noise from .noise is added.
 
 Noise draws come from a fixed seed (``+seed=N``). The model's parameters at each corner are below,
-from the same runs as the performance table. They describe the transmission gates that sampled
-the input then. The verification notes give the bootstrapped switches' (section Sampling
-switches).
+from the same runs as the performance table, with the bootstrapped sampling switches.
 
 .. list-table::
    :header-rows: 1
@@ -392,19 +403,19 @@ switches).
      - ff_hot
    * - Ron at vcm (ohm)
      - ron_vcm_ohm
-     - 28.9
-     - 92.4
-     - 20.1
+     - 24.4
+     - 22.6
+     - 26.5
    * - Ron change, 0.7 to 1.1 V (ohm)
      - ron_change_ohm
-     - 30.8
-     - 76.2
-     - 13.1
+     - 0.73
+     - 0.70
+     - 0.97
    * - gate capacitance change, 0.7 to 1.1 V (pF)
      - cg_change_pf
-     - 0.43
-     - 0.85
-     - 0.11
+     - 0.012
+     - 0.016
+     - 0.007
    * - top-plate gate, differential half (ohm)
      - r_top_ohm
      - 77.0
@@ -417,19 +428,19 @@ switches).
      - 0.899
    * - largest static bow over +-0.8 V (uV)
      - bow_uv
-     - 120
-     - 89
-     - 185
+     - 61
+     - 30
+     - 84
    * - offset, input-referred (mV)
      - offset_mv
-     - -0.012
-     - -0.001
-     - -0.004
+     - -0.013
+     - -0.003
+     - -0.025
    * - lowest open-loop gain (dB)
      - min_gain_db
      - 102.4
      - 104.6
-     - 94.8
+     - 94.7
    * - beta
      - beta
      - 0.405
@@ -437,29 +448,29 @@ switches).
      - 0.395
    * - closed-loop bandwidth (MHz)
      - bandwidth_mhz
-     - 114.5
-     - 95.3
-     - 143.4
+     - 115.8
+     - 95.5
+     - 145.6
    * - GBW, bandwidth over beta (MHz)
      - gbw_mhz
-     - 282.6
-     - 230.4
-     - 362.9
+     - 285.6
+     - 231.0
+     - 368.4
    * - closed-loop time constant (ns)
      - tau_ns
-     - 1.39
+     - 1.37
      - 1.67
-     - 1.11
+     - 1.09
    * - differential slew rate, slower direction (V/us)
      - slew_v_per_us
-     - 194.7
-     - 132.2
-     - 286.3
+     - 199.3
+     - 136.9
+     - 307.8
    * - amplifier output noise (uV2)
      - amp_noise_uv2
-     - 21789
-     - 15686
-     - 32824
+     - 21985
+     - 15746
+     - 33160
    * - kT/C at the output, 2kT(Cs+Cf)/Cf^2 (uV2)
      - ktc_noise_uv2
      - 16141
@@ -467,18 +478,20 @@ switches).
      - 23237
    * - SNDR, 4096 samples, noise on (dB)
      - sndr_db
-     - 69.18
-     - 69.88
-     - 67.62
+     - 69.29
+     - 70.83
+     - 67.59
    * - SFDR, 4096 samples, noise on (dB)
      - sfdr_db
-     - 84.33
-     - 77.05
-     - 91.66
+     - 93.32
+     - 94.86
+     - 91.63
 
-At tt the model's SFDR on the sine bench's stimulus is within 0.13 dB of the transistors', and
-both are set by h3 of the static bow (-83.97 against -83.84 dBc). At ss_cold the sampling gates'
-tracking sets it. The model's h3 there is -76.8 dBc against the transistors' -74.8 dBc.
+At tt the model's SFDR on the sine bench's stimulus is within 0.67 dB of the transistors' (112.31
+against 112.99 dB), and h3 sets both. With the bootstrapped switches the sampling lag's h3 lies
+near -140 dBc at every corner, so the static error e(vout) sets the model's distortion. With noise
+on, the largest spur of the 4096-sample sine is noise (SFDR 93.3 dB at tt, against an h3 of
+-106.9 dBc).
 
 To run the model on its own, fit a parameter file from a model run and call Icarus:
 
@@ -523,11 +536,12 @@ Integration notes
 -----------------
 
 - The stage has no output reset. By the end of P1 the outputs can stand 1.45 V differential away
-  from zero (worst of 30 mismatch seeds at ss_cold, core extracted), and the next amplify phase
-  recovers it within 25.7 ns at worst on those seeds.
+  from zero (worst of 30 mismatch seeds at ss_cold, core extracted, ``make mismatch`` with the
+  transmission gates), and the next amplify phase recovers it within 25.7 ns at worst on those
+  seeds.
 - vcm must hold 0.9 V with 20 ohm of source impedance; the P1E gates and the CMFB refresh draw
   charge from it every period.
-- After the supply ramp, allow the start-up time above (2.6 us at ss_cold) before the samples are
+- After the supply ramp, allow the start-up time above (2.7 us at ss_cold) before the samples are
   valid.
 - Hold p1, p1e and p2 low while pd is high. After pd falls, allow the wake-up time above
   (0.9 us at ff_hot) before the samples are valid.
@@ -536,6 +550,8 @@ Integration notes
   switch's cell bench together.
 - The boosted nodes of the sampling switches reach 2.74 V. In layout, M4 and M5 of each switch
   need their n-well on ct, and M6 and M8 their own p-wells over deep n-well (xschem/bootswitch.sch).
+  Every other terminal pair stays within 1.95 V, but the switch's own gate-to-bulk difference
+  reaches 2.74 V while it conducts, when its oxide sees at most 1.64 V from gate to channel.
 
 Changes from the original technique
 -----------------------------------

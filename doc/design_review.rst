@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before circuit work by reviewers who had only the specification, the
 plan and the locked limits. They worked concrete cases by hand and ran no simulation. A second
 review of the plan added case S1, a review of its layout and model sections added R9 to R12, and
-a reading of the first cut's netlists, benches and sign-off logs added D1 to D5. Each row gives the failing case, its severity, what the design
-does about it and the run that covers it. Runs named here are ``make sim`` or ``signoff run`` on
+a reading of the first cut's netlists, benches and sign-off logs added D1 to D5. A third round,
+on the power-down mode, the whole stage drawn and the residue stage, added R13 to R17, and a run of
+the core-drawn stage as CI and a new user run it added D6 to D9. Each row gives the failing case,
+its severity, what the design does about it and the run that covers it. Runs named here are ``make sim`` or ``signoff run`` on
 the schematic unless the row says otherwise.
 
 .. list-table::
@@ -174,3 +176,86 @@ the schematic unless the row says otherwise.
        their rebuilt checks are gone.
      - One comparison of the sorted netlists before and after: equal device for device for all
        seven cells (doc/verification.rst, drawn schematics).
+   * - R13
+     - CI ran its configurations in series, and the added power-down, Nyquist and wake-up runs
+       would carry it past 30 minutes of wall time, which is set by the critical path and not
+       by the sum of bench minutes.
+     - Misses the CI aim and heads for the 120-minute limit.
+     - The Makefile signs off the configurations side by side, the model bench runs its block
+       simulations side by side (123 s at ss_cold on a quiet machine, against 368 s in CI
+       before), the README's first command runs in a fresh clone beside the test command, the
+       offset bench runs at reltol 1e-4, wake_up starts in power-down rather than from a
+       supply ramp, and every added row names its run time in signoff/decabo.toml.
+     - The CI log's wall time of each run and the total: 1724 s for the whole of .ci/run on 8
+       cores in the CI run of 2026-12-26 that started at 01:08 UTC (1929 s in the first run of
+       the same netlist), doc/verification.rst (CI time).
+   * - R14
+     - The start-up bench read the reference current through a device of bias
+       (@m...[id]), which an extraction renumbers, so the run would be void once bias is drawn.
+     - Blocks the startup row and wake_up on the drawn stage.
+     - Clocked decks probe nets only. The reference current is printed by the bias cell
+       bench on the schematic.
+     - startup and wake_up benches at every corner.
+   * - R15
+     - The bias resistors were 1 um wide on the generic res_high_po model, a width that the
+       kit's Magic generator cannot draw. At a drawn width and the same length the currents
+       move by a factor of about 2 either way, while LVS still passes.
+     - Blocks power or settling on the drawn stage.
+     - Every resistor is res_high_po_1p41 with that width's own model, its length from the
+       kit's head and body terms for the same value at tt. The reference current moved by
+       -0.02% at tt, -0.4% at ss_cold and +0.4% at ff_hot. The stage's layout script will print
+       drawn against netlist w and l of every resistor.
+     - bias_check at every corner; every row of the sign-off run; the layout script when the
+       stage is drawn.
+   * - R16
+     - The residue stage reuses the amplifier cells, but Co lives in the core's array. Without
+       it, and with 0.5 pF caps, its open-phase drift is about four times the first stage's and
+       its main loop crosses above both boosters. Its noise is near 6.6e-8 V2, not 4e-8.
+     - Misleads the front end's noise budget and degrades its settling.
+     - Planned: the residue stage keeps its own Co, its noise budget is 6.6e-8 V2, and the
+       front end's row is 67 dB with 68 as its goal.
+     - Planned, no run yet: the residue stage's noise and loops benches, and front_settling
+       on the worst of 30 seeds.
+   * - R17
+     - The logic's slack and routing were planned as rows of a configuration of kind models,
+       which makes no timing checks.
+     - Blocks the logic's sign-off.
+     - Planned: the logic's bench and flow script are command benches with their own rows for
+       failures, worst slack at the flow's slow and fast corners with the derate, and
+       violations.
+     - Planned, no run yet: ``signoff validate`` of the front end's configuration.
+   * - D6
+     - On a fresh clone with an empty HOME, ``make`` stopped after 2 s because the default
+       target built the netlists but not the layout that signoff/decabo.toml names.
+     - The main command fails for every new user.
+     - Every target that simulates builds the netlists and the layout first. ``make`` runs the
+       stage bench at tt. CI starts it in a fresh clone of its checkout, with an empty HOME,
+       before the test command, and checks its result once both have ended.
+     - The ``make`` step of CI, in a fresh clone with an empty HOME: 254 s beside the test
+       command in the CI run of 2026-12-26, 01:08 UTC.
+   * - D7
+     - signoff/pending held a 'tool:' row for signoff's "on the schematic" mark. The mark is
+       true, because bias, clkbuf, tgate and cmfb have no layout yet.
+     - A false tool row.
+     - The row is gone. README and datasheet say that the clocked rows run the extracted core
+       inside a stage whose other cells are on their schematics, until the stage is drawn.
+     - signoff's table after the stage is drawn.
+   * - D8
+     - The offset bench's operating point converged only by ngspice's transient fallback on 2
+       of the 30 seeds (8 and 19).
+     - May leave bias, cmc or the CMFB caps unsettled at the first measured sample.
+     - The deck holds the open-loop outputs at vcm for the operating point, beside cmc, and
+       releases them at t = 0. All 30 seeds now converge by gmin stepping, and the sigma moved
+       from 1.534 to 1.532 mV.
+       The first CI run of the power-down bias showed the same fallback at ss_cold in every
+       bench that starts from an operating point. Its cause was the pull device on pbias,
+       which went (doc/failures.rst).
+     - ``signoff sim signoff/decabo.toml offset --corner tt --samples 30``, before and after
+       (2026-12-25, 22:13 and 22:30 UTC), and the sign-off run's notes.
+   * - D9
+     - The folding nodes f1 and f2 of the drawn core carry 272 and 266 fF of wiring, and
+       settling_fast misses by 3.4 ns at ss_cold, 1.5 ns of it from the extraction.
+     - Degrades the settling margin and the stretch row.
+     - Planned: shorter wires on f1 and f2 when the core is redrawn for the stage.
+     - Planned: the step bench at ss_cold on the extracted stage, against 20.2 ns now (CI run
+       of 2026-12-26, 01:08 UTC).

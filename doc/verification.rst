@@ -10,20 +10,53 @@ benches/core_wires.spice.
 Sign-off run
 ------------
 
-``signoff run signoff/decabo.toml`` as ``make test`` ran it in the CI run of 2026-12-25 that
-started at 18:22 UTC, on a clean clone, ended ``SIGNOFF PASS``: all 20 rows met at their corners,
-the two model rows included, and both planted faults caught. The clocked benches ran the extracted
-core. ``make test`` took 20 min (1183 s) on 8 cores, of which the spec checks of decabo.toml took
-15 min and its two faults 3 min. The datasheet gives its figures. The stretch row settling_fast
-is missed (23.4 ns at ss_cold, against 20) and sfdr_high is met (74.8 dB against 72). In the same
-run ``signoff run signoff/core.toml`` ended ``SIGNOFF PASS``.
+``signoff run signoff/decabo.toml`` as ``make test`` ran it in the CI run of 2026-12-26 that
+started at 01:08 UTC, on a clean clone with an empty HOME, ended ``SIGNOFF PASS``: all 24 rows met
+at their corners, the two model rows, the Nyquist row and the three power-down rows included, and
+the three planted faults caught. The clocked benches ran the extracted core inside a stage whose
+other cells are on their schematics. No bench's operating point needed ngspice's transient
+fallback. The stretch row settling_fast is missed (20.207 ns at ss_cold, against 20) and
+sfdr_high is met (109.6 dB at ff_hot, against 72). ``signoff run signoff/core.toml`` ended
+``SIGNOFF PASS`` beside it. The datasheet gives the figures.
 
-The CI run of 15:26 UTC, before the model and the redrawn schematics, gave the same figures to the
-digits shown except the offset sigma, 1.54 mV against 1.53 mV. The redrawn sheets list the
-devices in another order, so each seed draws a different mismatch. An earlier run (14:42 UTC),
-before the boosters' input pairs were interdigitated, gave 1.36 mV for the same reason, and the
-common-mode margin of booster_n at ff_hot was 70.2 against 70.3 degrees. A sigma from 30 samples
-moves by about 13% between such draws.
+The run before it (2026-12-25, 23:57 UTC) also ended ``SIGNOFF PASS``, but its operating points at
+ss_cold came from the transient fallback in six benches (Design failures, operating point lost at
+ss_cold), and its stage bench counted a third warm-up sample at ss_cold, which gave 0.0881% there.
+Its settling at ss_cold was 19.662 ns.
+
+CI time
+~~~~~~~
+
+CI's wall time is its critical path: the configurations run side by side from the Makefile, and
+within decabo.toml the spec checks come before the faults. The README's first command runs in a
+fresh clone beside the test command. Times of the CI run of 01:08 UTC on 8 cores:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Wall time (s)
+   * - packages and tool checks
+     - 3
+   * - ``make test``, of which
+     - 1721
+   * - pytest
+     - 19
+   * - decabo.toml spec checks (core.toml, 224 s, beside them)
+     - 1302
+   * - decabo.toml faults
+     - 396
+   * - ``make`` in a fresh clone, beside ``make test``
+     - 254
+   * - the whole of .ci/run
+     - 1724
+
+The longest runs were the model bench at tt (589 s, with the transistor sine beside its block
+simulations), sine_nyquist (593 to 622 s a corner) and sine (up to 653 s). The bench CPU of the
+spec checks added up to 9657 s, 161 core-minutes. The first CI run of this netlist (23:57 UTC),
+with ``make`` before the test command and the offset bench at reltol 1e-5, took 1929 s. Running
+``make`` beside the test command saved its 149 s, and the offset bench at reltol 1e-4 took its 30
+runs from 1389 to 1042 s of CPU, with the same offset to 0.1 uV at tt.
 
 Operating point against the clocked stage
 -----------------------------------------
@@ -85,6 +118,13 @@ that ideal, so leakage is not the cause. In the clocked stage the P1E gates inje
 charge onto the top plates as they open, which the linear bench cannot carry. The difference is
 common mode at the amplifier input and moves no differential figure. It stays open in
 signoff/pending.
+
+With the bootstrapped sampling switches (CI run of 2026-12-26, 01:08 UTC) the gap grew. At
+ff_hot the output common mode is 0.9088 V on the gain bench against 0.9175 V on the stage bench
+(8.7 mV) and the top-plate common mode 0.9037 against 0.9130 V (9.2 mV). At tt the output common
+mode is 3.9 mV apart and the top plates 2.4 mV, and at ss_cold every node agrees within 2 mV. cmc
+and the booster outputs agree within 2.4 mV at every corner. The clocked stage sits higher, and
+the cause was not traced.
 
 Stack headroom
 --------------
@@ -684,6 +724,53 @@ settling_fast (20 ns) is met by 15 ps. The offset bench at tt
 without mismatch gives -0.035 mV. Its row is a sigma of 30 seeds (1.53 mV in CI), which was not
 rerun.
 
+SFDR against input frequency
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make sfdr-sweep`` ran the sine bench's stimulus at 3, 7, 15, 23 and 31 cycles in 64 samples at
+the three corners, on 2026-12-26 from 00:41 UTC, with the bootstrapped switches and the core
+extracted. The run came before the pull-up on pbias was taken out of the bias generator. That
+device is off whenever pd is low, and the sweep was not repeated without it. Figures in dB and
+dBc, from build/sfdr_sweep/sweep.csv.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Cycles
+     - fin (MHz)
+     - SFDR
+     - h2
+     - h3
+     - h5
+   * - tt
+     - 3, 7, 15, 23, 31
+     - 0.47 to 4.84
+     - 108.70, 112.93, 112.51, 110.64, 111.92
+     - -122.93, -122.66, -121.25, -120.33, -125.15
+     - -108.70, -112.93, -112.51, -110.64, -111.92
+     - -125.17, -140.24, -124.64, -121.04, -121.10
+   * - ss_cold
+     - 3, 7, 15, 23, 31
+     - 0.47 to 4.84
+     - 107.32, 104.80, 98.35, 82.31, 79.04
+     - -114.17, -112.35, -117.05, -103.49, -107.22
+     - -126.85, -114.64, -100.33, -82.31, -79.04
+     - -116.31, -115.10, -98.35, -91.28, -87.10
+   * - ff_hot
+     - 3, 7, 15, 23, 31
+     - 0.47 to 4.84
+     - 106.07, 109.62, 109.19, 106.91, 110.70
+     - -119.97, -118.42, -118.48, -117.85, -120.97
+     - -106.07, -109.62, -109.19, -106.91, -110.70
+     - -121.80, -120.05, -121.31, -120.98, -119.44
+
+At tt and ff_hot the SFDR stays between 106 and 113 dB at every frequency, near the 118.8 dB
+floor of the spectrum benches. At ss_cold h3 grows with frequency from 15 cycles on, about
+21 dB from 15 to 31 cycles, and still leaves 7 dB over the 72 dB row at 31 cycles. Its source
+was not traced. The held-input run at 31 cycles was made with the transmission gates only. The 7-cycle
+and 31-cycle points agree with the sine and sine_nyquist runs of the sign-off run.
+
 Model with the bootstrapped switch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -747,7 +834,8 @@ causes were found and mended.
   that the fit's offset takes. Fitted to both reads, the same run's data give a model h3 of
   -112.68 dBc, 0.25 dB from the transistors.
 
-The sign-off run gives the figure that counts (Sign-off run, above).
+In the CI run of 2026-12-26, 01:08 UTC, the model gave 112.31 dB against the transistors' 112.99
+dB, 0.67 dB apart, with both fixes in.
 
 The fault sampling_gate_slip used to cut the sampling widths to a tenth. On the bootstrapped
 switch that slip is no longer caught. ``signoff sim signoff/decabo.toml model --corner ss_cold``

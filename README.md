@@ -21,68 +21,71 @@ during P2, and drives 1 pF a side into the next stage. It runs from 1.71 to 1.89
  p2         +-------------------------------------------------------------------+
 ```
 
+## Ports
+
+| port | direction | description |
+| --- | --- | --- |
+| vdd, vss | supply | 1.71 to 1.89 V, one domain |
+| vinp, vinn | in | common mode vcm, full scale +-0.4 V differential |
+| voutp, voutn | out | common mode vcm, full scale +-0.8 V differential, 1 pF load a side |
+| vcm | in | 0.9 V reference from the ADC |
+| p1, p1e, p2 | in | non-overlapping clocks at vss and vdd; the input is sampled at the fall of p1e |
+| pd | in | power-down, high = off; hold p1, p1e and p2 low while pd is high |
+
 ## Results
 
-Figures from `signoff run signoff/decabo.toml` as `make test` ran it in the CI run of 2026-12-25
-that started at 18:22 UTC. It ended SIGNOFF PASS, with every row met and both planted faults
-caught. The clocked benches (stage, step, sine, offset, start-up) ran the core extracted from its
-drawn layout and the rest of the stage on its schematic. The linear benches (gain, loops, noise)
-ran the schematic with the extraction's wire loads. The model rows come from the real-number
-model, with parameters from block simulations at the same corner. Signoff's own table calls
-every row "on the schematic" (a 'tool:' row of signoff/pending), so the Source column names the
-netlist. Corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C) and ff_hot (1.89 V, 105 C).
-doc/datasheet.rst gives each corner. The last three rows are the project's own, at crossings of
-the ranges.
+Figures from `signoff run signoff/decabo.toml` as `make test` ran it in the CI run of 2026-12-26
+that started at 01:08 UTC on a clean clone. It ended SIGNOFF PASS, with every row met and all three
+planted faults caught, and `signoff run signoff/core.toml` ended SIGNOFF PASS beside it. The
+clocked benches (stage, step, sine, sine_nyquist, offset, start-up, power-down, wake-up) ran the
+core extracted from its drawn layout inside a stage whose other cells (bias, clkbuf, bootswitch,
+tgate, cmfb) are on their schematics, because only the core is drawn so far. Signoff's table
+therefore calls these rows "on the schematic", which is true of the cells around the core. The
+linear benches (gain, loops, noise) ran the schematic with the extraction's wire loads. The model
+rows come from the real-number model, with parameters from block simulations at the same corner.
+Corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C) and ff_hot (1.89 V, 105 C), and
+doc/datasheet.rst gives each corner. The rows below the model's are the project's own.
 
 | Row | Limit | Worst | Where | Source |
 | --- | --- | --- | --- | --- |
-| settling, 1.6 V step to 0.05% | at most 40 ns | 23.4 ns | ss_cold | extracted core |
-| settling_fast (stretch) | at most 20 ns | 23.4 ns, missed | ss_cold | extracted core |
-| sfdr, 1.09375 MHz, 64 samples | at least 66 dB | 74.8 dB | ss_cold | extracted core |
-| sfdr_high (stretch) | at least 72 dB | 74.8 dB | ss_cold | extracted core |
-| dc_gain over +-0.8 V | at least 80 dB | 94.8 dB | ff_hot | schematic, extracted wire loads |
-| pm_main | at least 60 deg | 82.0 deg | ff_hot | schematic, extracted wire loads |
+| settling, 1.6 V step to 0.05% | at most 40 ns | 20.2 ns | ss_cold | extracted core |
+| settling_fast (stretch) | at most 20 ns | 20.2 ns, missed | ss_cold | extracted core |
+| sfdr, 1.09375 MHz, 64 samples | at least 66 dB | 109.6 dB | ff_hot | extracted core |
+| sfdr_high (stretch) | at least 72 dB | 109.6 dB | ff_hot | extracted core |
+| dc_gain over +-0.8 V | at least 80 dB | 94.7 dB | ff_hot | schematic, extracted wire loads |
+| pm_main | at least 60 deg | 81.9 deg | ff_hot | schematic, extracted wire loads |
 | pm_boost_n, pm_boost_p | at least 45 deg | 79.7, 68.2 deg | ss_cold, ff_hot | schematic, extracted wire loads |
 | pm_cmfb | at least 45 deg | 96.8 deg | ss_cold | schematic, extracted wire loads |
-| pm_boost_n_cm, pm_boost_p_cm | at least 45 deg | 70.3, 59.7 deg | ff_hot | schematic, extracted wire loads |
-| startup | at most 5 us | 2.6 us | ss_cold | extracted core |
-| function_typical | at most 0.05% | 0.0075% | tt | extracted core |
-| function | at most 0.1% | 0.0102% | ff_hot | extracted core |
-| offset, sigma of 30 seeds | at most 3 mV | 1.53 mV | tt | extracted core |
+| pm_boost_n_cm, pm_boost_p_cm | at least 45 deg | 70.4, 59.7 deg | ff_hot | schematic, extracted wire loads |
+| startup | at most 5 us | 2.70 us | ss_cold | extracted core |
+| function_typical | at most 0.05% | 0.0030% | tt | extracted core |
+| function | at most 0.1% | 0.0032% | ff_hot | extracted core |
+| offset, sigma of 30 seeds | at most 3 mV | 1.63 mV | tt | extracted core |
 | dynamic_range | at least 68 dB | 69.2 dB | tt | schematic with extracted wire loads, an estimate from .noise plus kT/C |
-| power | at most 6 mW | 4.94 mW | tt | extracted core |
-| sndr_model, 4096 samples, noise on | at least 62 dB | 69.9 dB | ss_cold | model |
-| model_agreement, SFDR against the sine bench | at most 3 dB | 0.13 dB | tt | model against the extracted core |
+| power | at most 6 mW | 4.95 mW | tt | extracted core |
+| sndr_model, 4096 samples, noise on | at least 62 dB | 70.8 dB | ss_cold | model |
+| model_agreement, SFDR against the sine bench | at most 3 dB | 0.67 dB | tt | model against the extracted core |
+| sfdr_nyquist, 4.84375 MHz, 64 samples | at least 72 dB | 79.8 dB | ss_cold | extracted core |
 | dc_gain_low_supply | at least 80 dB | 81.3 dB | ff_hot at 1.71 V | schematic, extracted wire loads |
-| sfdr_low_supply | at least 66 dB | 83.4 dB | ff_hot at 1.71 V | extracted core |
-| settling_hot | at most 40 ns | 20.7 ns | ss_cold at 105 C | extracted core |
+| sfdr_low_supply | at least 66 dB | 90.0 dB | ff_hot at 1.71 V | extracted core |
+| settling_hot | at most 40 ns | 16.9 ns | ss_cold at 105 C | extracted core |
+| pd_current_typical | at most 1 uA | 0.026 uA | tt | extracted core |
+| pd_current | at most 27 uA | 16.2 uA | ff_hot | extracted core |
+| wake_up, from the fall of pd | at most 5 us | 0.90 us | ff_hot | extracted core |
 
-The sampling switches have since become bootstrapped NMOS switches, and a row was added for the
-SFDR near Nyquist. No CI run has judged that netlist yet. Its `signoff sim` runs, with the core
-extracted, are below against the table above (Verification, section Sampling switches).
-
-| Row | Limit | Worst before | Worst with the bootstrapped switches | Where |
-| --- | --- | --- | --- | --- |
-| sfdr_nyquist, 4.84375 MHz, 64 samples | at least 72 dB | 63.2 dB, missed | 79.55 dB | ss_cold |
-| sfdr, 1.09375 MHz | at least 66 dB | 74.8 dB at ss_cold | 108.6 dB | tt |
-| settling | at most 40 ns | 23.4 ns | 19.99 ns | ss_cold |
-| function | at most 0.1% | 0.0102% at ff_hot | 0.0060% | tt |
-| power | at most 6 mW | 4.94 mW | 4.96 mW | tt |
-| model_agreement | at most 3 dB | 0.13 dB | 11.4 dB, missed | tt |
+The whole CI run took 28 min 44 s on 8 cores: `make test` 1721 s, with the spec checks of
+decabo.toml 1302 s and its faults 396 s, and the README's first command (`make`) ran beside it in
+a fresh clone in 254 s. `make sfdr-sweep` records SFDR against input frequency outside CI
+(doc/verification.rst, SFDR against input frequency).
 
 `signoff run signoff/core.toml` signs off the drawn core alone: DRC in the kit's KLayout deck and
 in Magic's full rules, LVS in netgen, a capacitance-only extraction, the settling row on the step
 bench with the core extracted, and the planted layout slip.
 
-The power-down rows (pd_current_typical, pd_current and wake_up) and the fault
-startup_gate_polarity are newer than that run. doc/datasheet.rst (power-down) gives their figures
-from single-bench runs with the core extracted.
-
-What is not met stands in signoff/pending, which CI prints: the stretch row settling_fast, the
-top-plate common mode of one linear bench at ff_hot (6.1 mV against 5 mV), the model's lag term
-against the whole sampling network at tt (1.3 dB against 1 dB), signoff's table label, and, since
-the bootstrapped switches, the model's agreement with the transistors at tt and the planted
-sampling fault, which the model no longer catches.
+What is not met stands in signoff/pending, which CI prints: the stretch row settling_fast (20.2 ns
+against 20), the common modes of the linear benches at ff_hot (8.7 and 9.2 mV against 5 mV), and
+the model's lag term against the whole sampling network (6.1 dB apart at tt, 1.5 dB at ss_cold,
+against 1 dB), which lies 30 dB under every other term of the model.
 
 ## Use
 
