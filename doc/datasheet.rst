@@ -359,7 +359,7 @@ its SNDR.
 .. image:: img/sfdr_sweep.png
 
 The sweep plot shows the SFDR of a 1.6 Vpp output against input frequency up to Nyquist, from
-``make sfdr-sweep`` (2026-12-26, 00:41 UTC, core extracted), against the 72 dB row at Nyquist and
+``make sfdr-sweep`` (2026-12-26, 01:40 UTC, core extracted), against the 72 dB row at Nyquist and
 the 66 dB row at 1.09 MHz. Verification, section SFDR against input frequency, gives its table.
 
 .. image:: img/gain.png

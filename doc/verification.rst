@@ -728,10 +728,9 @@ SFDR against input frequency
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make sfdr-sweep`` ran the sine bench's stimulus at 3, 7, 15, 23 and 31 cycles in 64 samples at
-the three corners, on 2026-12-26 from 00:41 UTC, with the bootstrapped switches and the core
-extracted. The run came before the pull-up on pbias was taken out of the bias generator. That
-device is off whenever pd is low, and the sweep was not repeated without it. Figures in dB and
-dBc, from build/sfdr_sweep/sweep.csv.
+the three corners, on 2026-12-26 from 01:40 UTC, on the netlists of the CI run of 01:08 UTC with
+the core extracted. Figures in dB and dBc, from build/sfdr_sweep/sweep.csv. The 7-cycle and
+31-cycle points equal that CI run's sine and sine_nyquist figures to the digits shown.
 
 .. list-table::
    :header-rows: 1
@@ -746,30 +745,31 @@ dBc, from build/sfdr_sweep/sweep.csv.
    * - tt
      - 3, 7, 15, 23, 31
      - 0.47 to 4.84
-     - 108.70, 112.93, 112.51, 110.64, 111.92
-     - -122.93, -122.66, -121.25, -120.33, -125.15
-     - -108.70, -112.93, -112.51, -110.64, -111.92
-     - -125.17, -140.24, -124.64, -121.04, -121.10
+     - 108.70, 112.98, 112.47, 110.61, 112.04
+     - -122.96, -122.73, -121.10, -120.36, -124.42
+     - -108.70, -112.98, -112.47, -110.61, -112.04
+     - -125.20, -140.37, -124.66, -121.09, -120.98
    * - ss_cold
      - 3, 7, 15, 23, 31
      - 0.47 to 4.84
-     - 107.32, 104.80, 98.35, 82.31, 79.04
-     - -114.17, -112.35, -117.05, -103.49, -107.22
-     - -126.85, -114.64, -100.33, -82.31, -79.04
-     - -116.31, -115.10, -98.35, -91.28, -87.10
+     - 114.34, 111.03, 102.24, 83.19, 79.85
+     - -125.93, -122.78, -117.27, -114.50, -119.01
+     - -114.34, -111.03, -104.64, -83.19, -79.85
+     - -123.10, -127.98, -102.24, -92.82, -87.91
    * - ff_hot
      - 3, 7, 15, 23, 31
      - 0.47 to 4.84
-     - 106.07, 109.62, 109.19, 106.91, 110.70
-     - -119.97, -118.42, -118.48, -117.85, -120.97
-     - -106.07, -109.62, -109.19, -106.91, -110.70
-     - -121.80, -120.05, -121.31, -120.98, -119.44
+     - 106.06, 109.60, 109.20, 106.89, 110.67
+     - -119.96, -118.40, -118.48, -117.98, -121.03
+     - -106.06, -109.60, -109.20, -106.89, -110.67
+     - -121.86, -120.05, -121.33, -121.09, -119.47
 
 At tt and ff_hot the SFDR stays between 106 and 113 dB at every frequency, near the 118.8 dB
-floor of the spectrum benches. At ss_cold h3 grows with frequency from 15 cycles on, about
-21 dB from 15 to 31 cycles, and still leaves 7 dB over the 72 dB row at 31 cycles. Its source
-was not traced. The held-input run at 31 cycles was made with the transmission gates only. The 7-cycle
-and 31-cycle points agree with the sine and sine_nyquist runs of the sign-off run.
+floor of the spectrum benches. At ss_cold h3 grows with frequency from 15 cycles on, about 25 dB
+from 15 to 31 cycles, and leaves 7.8 dB over the 72 dB row at 31 cycles. Its source was not
+traced, and the held-input run at 31 cycles was made with the transmission gates only. An earlier
+sweep (00:41 UTC), whose operating points at ss_cold came from ngspice's transient fallback, gave
+79.04 dB at 31 cycles there.
 
 Model with the bootstrapped switch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
