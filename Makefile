@@ -7,6 +7,7 @@ BENCH ?= sine
 CORNER ?= tt
 PYTHON ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORE_SCHEMATIC := spice/core.spice build/xschem/ota_main.spice build/xschem/booster_n.spice build/xschem/booster_p.spice
 
 .PHONY: all netlists layout layout-image schematic-images test meas-test signoff sim op crossings sfdr-sweep mismatch plots clean
 
@@ -18,13 +19,18 @@ all: netlists layout
 netlists:
 	tclsh flow/netlist.tcl build/xschem $(CELLS)
 
-# drawn core from its Magic script, GDS under build/layout
+# drawn core from its Magic script, GDS under build/layout, and its extraction with merged fingers
 layout: netlists
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl < /dev/null > core.log 2>&1 \
 	    || { tail -n 30 core.log; exit 1; }
 	grep -E '^(ota_main|booster_n|booster_p|core_array|core):' build/layout/core.log
 	test -s build/layout/core.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../flow/extract_core.tcl < /dev/null > extract.log 2>&1 \
+	    || { tail -n 30 extract.log; exit 1; }
+	grep -q 'exttospice finished' build/layout/extract.log
+	tclsh flow/merge_fingers.tcl build/layout/core_fingers.spice build/layout/core_magic.spice \
+	    build/layout/core_merged.spice $(CORE_SCHEMATIC)
 
 # picture of the drawn core for the datasheet
 layout-image: layout
@@ -38,17 +44,21 @@ meas-test:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, whole, side by side
-# Each run writes its own log, printed once all have ended, so their lines do not mix.
+# Each run writes its own log, printed once all have ended, so their lines do not mix. The CPU
+# time of each run counts every simulation that it waited for.
 signoff: netlists layout
 	@mkdir -p build; pids=; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
 	    name=$$(basename $$config .toml); \
 	    echo "signoff run $$config, log build/$$name.signoff.log ($$(date -u +%H:%M:%S))"; \
-	    signoff run $$config > build/$$name.signoff.log 2>&1 & pids="$$pids $$!"; \
+	    /usr/bin/time -q -f '%U %S' -o build/$$name.cpu signoff run $$config > build/$$name.signoff.log 2>&1 & \
+	    pids="$$pids $$!"; \
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
 	    name=$$(basename $$config .toml); \
 	    echo "== signoff run $$config"; cat build/$$name.signoff.log; \
+	    read user system < build/$$name.cpu; \
+	    echo "cpu: signoff run $$config, user $$user s, system $$system s"; \
 	done; \
 	echo "signoff runs ended $$(date -u +%H:%M:%S)"; exit $$status
 
