@@ -14,7 +14,9 @@ xdut vdd 0 vinp vinn voutp voutn vcm p1 p1e p2 pd stage
 .ic v(xdut.cmc)=0.77 v(voutp)=0.9 v(voutn)=0.9
 
 * 7 cycles in 64 samples
-.param fin=1.09375meg
+* The SFDR sweep sets cycles for each run, and signoff's value follows this default.
+.param cycles=7
+.param fin={cycles*10meg/64}
 .include $ROOT/benches/sine_input.spice
 .include $ROOT/benches/sine_drive.spice
 .end
