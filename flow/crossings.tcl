@@ -2,13 +2,27 @@
 
 set config flow/crossings.toml
 set crossings {ss_hot_low ff_cold_high ff_hot_low ff_passives_high ss_passives_low}
-set benches {gain loops headroom tgate_ron bootswitch_check clkbuf_edges bias_check startup step}
-set extras {pd_current wake_up sine}
+
+# read which benches run at which crossings
+set plan {}
+set handle [open flow/crossings.list]
+foreach line [split [read $handle] \n] {
+    if {[regexp {^\s*(#|$)} $line]} {
+        continue
+    }
+    set words [regexp -all -inline {\S+} $line]
+    if {[llength $words] < 2} {
+        puts stderr "crossings: cannot read '$line' in flow/crossings.list"
+        exit 1
+    }
+    lappend plan [lindex $words 0] [lrange $words 1 end]
+}
+close $handle
+set benches [dict keys $plan]
 
 # --benches "A B" runs only those benches; other words name the crossings
 if {[lindex $argv 0] eq "--benches"} {
     set benches [lindex $argv 1]
-    set extras $benches
     set argv [lrange $argv 2 end]
 }
 if {[llength $argv] > 0} {
@@ -32,25 +46,10 @@ proc run_bench {bench corner} {
     }
 }
 
-set every {gain loops headroom tgate_ron bootswitch_check clkbuf_edges bias_check startup step}
 foreach corner $crossings {
-    foreach bench $benches {
-        if {[lsearch $every $bench] >= 0} {
+    dict for {bench where} $plan {
+        if {[lsearch $benches $bench] >= 0 && ($where eq "all" || [lsearch $where $corner] >= 0)} {
             run_bench $bench $corner
         }
     }
-}
-
-# power-down current and wake-up at the slow-hot and fast-cold ends
-foreach corner {ss_hot_low ff_cold_high} {
-    foreach bench {pd_current wake_up} {
-        if {[lsearch $crossings $corner] >= 0 && [lsearch $extras $bench] >= 0} {
-            run_bench $bench $corner
-        }
-    }
-}
-
-# the top stack at its tightest also gets the spectrum
-if {[lsearch $crossings ff_hot_low] >= 0 && [lsearch $extras sine] >= 0} {
-    run_bench sine ff_hot_low
 }
