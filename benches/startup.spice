@@ -30,7 +30,10 @@ bp2 p2i 0 v = v(q2)*v(vsupi)
 
 .control
 set num_threads=1
-tran 0.1n 10u 0 0.2n uic
+
+* 5 us limit and 0.6 us of reads past it
+* A stage that never starts reports the run's length, so the run must outlast the limit.
+tran 0.1n 5.6u 0 0.2n uic
 
 * waveform for the settling of every sample
 let vd = v(voutp) - v(voutn)
