@@ -1,0 +1,16 @@
+* Finger netlist of the two-device cell, as Magic writes it with distributed junctions
+
+.subckt core_flat vdd vss in
++ out
+X0 out in vss vss sky130_fd_pr__nfet_01v8 ad=0.3 pd=2.6 as=0.58 ps=4.58 w=2 l=0.5
+X1 vss in out vss sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.3 ps=2.6 w=2 l=0.5
+X2 out in vss vss sky130_fd_pr__nfet_01v8 ad=0.3 pd=2.6 as=0.58 ps=4.58 w=2 l=0.5
+X3 vss vss vss vss sky130_fd_pr__nfet_01v8 ad=0.5 pd=3 as=0.5 ps=3 w=2 l=0.5
+X4 out a_1_2# vdd vdd sky130_fd_pr__pfet_01v8 ad=0.4 pd=3 as=0.58 ps=4.58 w=2 l=0.5
+X5 vdd a_1_2# out vdd sky130_fd_pr__pfet_01v8 ad=0.58 pd=4.58 as=0.4 ps=3 w=2 l=0.5
+X6 out vss sky130_fd_pr__cap_mim_m3_1 l=10 w=10
+X7 vss vss sky130_fd_pr__cap_mim_m3_1 l=10 w=10
+C0 out in 0.5f
+C1 out vss 2.25f
+C2 a_1_2# vdd 1e-16 $ **FLOATING
+.ends

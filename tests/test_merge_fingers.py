@@ -1,0 +1,82 @@
+"""Finger merge of the core's extraction"""
+
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "merge"
+SCRIPT = ROOT / "flow" / "merge_fingers.tcl"
+
+
+def merge(tmp_path, fingers=None, magic=None):
+    out = tmp_path / "merged.spice"
+    result = subprocess.run(
+        ["tclsh", str(SCRIPT), str(fingers or CASES / "fingers.spice"),
+         str(magic or CASES / "magic.spice"), str(out), str(CASES / "schematic.spice")],
+        capture_output=True, text=True)
+    return result, out
+
+
+def devices(path):
+    found = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0].startswith("X") and "fet" in line:
+            params = dict(word.split("=") for word in words[6:])
+            found[words[5]] = (words[1:5], {k: float(v) for k, v in params.items()})
+    return found
+
+
+def test_fingers_become_one_device_each(tmp_path):
+    result, out = merge(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "5 fingers became 2 devices" in result.stdout
+    merged = devices(out)
+    nets, n = merged["sky130_fd_pr__nfet_01v8"]
+    assert nets == ["out", "in", "vss", "vss"]
+    assert n["nf"] == 3 and n["w"] == pytest.approx(6)
+    # drain side: 0.3 + 0.3 + 0.3; source side: 0.58 + 0.29 + 0.58 plus the dummy's 0.5 + 0.5
+    assert n["ad"] == pytest.approx(0.9)
+    assert n["as"] == pytest.approx(2.45)
+    assert n["ps"] == pytest.approx(4.58 + 2.58 + 4.58 + 6)
+    _, p = merged["sky130_fd_pr__pfet_01v8"]
+    assert p["nf"] == 2 and p["ad"] == pytest.approx(0.8) and p["as"] == pytest.approx(1.16)
+
+
+def test_ports_capacitors_and_no_multiplier(tmp_path):
+    result, out = merge(tmp_path)
+    assert result.returncode == 0, result.stderr
+    text = out.read_text()
+    assert ".subckt core vdd vss in out" in text
+    assert not re.search(r"\sm\s*=", text)
+    assert text.count("cap_mim_m3_1") == 1
+    assert len(re.findall(r"^C\d", text, re.M)) == 3
+
+
+def test_unreadable_line_fails(tmp_path):
+    broken = tmp_path / "fingers.spice"
+    broken.write_text((CASES / "fingers.spice").read_text().replace(
+        "X5 vdd a_1_2# out vdd", "R5 vdd a_1_2# 1k\nX5 vdd a_1_2# out vdd"))
+    result, _ = merge(tmp_path, fingers=broken)
+    assert result.returncode != 0
+    assert "cannot read the line 'R5" in result.stderr
+
+
+def test_capacitance_unlike_magic_fails(tmp_path):
+    magic = tmp_path / "magic.spice"
+    magic.write_text((CASES / "magic.spice").read_text().replace("C1 out vss 2.25f", "C1 out vss 2.5f"))
+    result, _ = merge(tmp_path, magic=magic)
+    assert result.returncode != 0
+    assert "wiring capacitance out vss" in result.stderr
+
+
+def test_device_missing_from_schematic_fails(tmp_path):
+    fingers = tmp_path / "fingers.spice"
+    fingers.write_text((CASES / "fingers.spice").read_text().replace(
+        "X2 out in vss vss", "X2 out in vdd vss"))
+    result, _ = merge(tmp_path, fingers=fingers)
+    assert result.returncode != 0
+    assert "devices written, 2 in the schematic" in result.stderr or "no schematic device" in result.stderr
