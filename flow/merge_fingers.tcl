@@ -137,9 +137,10 @@ proc junctions {mos} {
 }
 
 # Kit devices of a schematic subcircuit, through its instances
-# Each comes back as {model l w nf}, with w and nf empty for a capacitor.
-proc schematic_devices {cell} {
-    global subckts
+# Each comes back as {model l w nf nets}, with w and nf empty for a capacitor. Inner nets are
+# named as signoff names them in a flat extraction (x1/n becomes x1_n).
+proc schematic_devices {cell {prefix ""} {outside {}}} {
+    global subckts subckt_ports
     if {![dict exists $subckts $cell]} {
         fail "the schematic has no subcircuit $cell"
     }
@@ -149,6 +150,11 @@ proc schematic_devices {cell} {
         set first_parameter [lsearch -glob $words *=*]
         set named [lindex $words [expr {$first_parameter < 0 ? "end" : $first_parameter - 1}]]
         set last [expr {$kit ne "" ? $kit : $named}]
+        set terminals [lrange $words 1 [expr {[lsearch -exact $words $last] - 1}]]
+        set nets {}
+        foreach net $terminals {
+            lappend nets [dget $outside $net $prefix$net]
+        }
         if {[string match sky130_fd_pr__*fet* $last]} {
             set sizes [dict create]
             foreach word $words {
@@ -161,11 +167,21 @@ proc schematic_devices {cell} {
                     fail "the schematic device '[join $words]' of $cell has no numeric $key"
                 }
             }
-            lappend devices [list $last [dict get $sizes l] [dict get $sizes w] [dict get $sizes nf]]
+            lappend devices [list $last [dict get $sizes l] [dict get $sizes w] [dict get $sizes nf] $nets]
         } elseif {[string match sky130_fd_pr__* $last]} {
-            lappend devices [list $last {} {} {}]
+            set sizes [dict create l {} w {}]
+            foreach word $words {
+                if {[regexp -nocase {^(w|l)=([0-9.e+-]+)$} $word -> key value]} {
+                    dict set sizes [string tolower $key] $value
+                }
+            }
+            lappend devices [list $last [dict get $sizes l] [dict get $sizes w] {} $nets]
         } elseif {[dict exists $subckts $last]} {
-            lappend devices {*}[schematic_devices $last]
+            set inside [dict create]
+            foreach port [dict get $subckt_ports $last] net $nets {
+                dict set inside $port $net
+            }
+            lappend devices {*}[schematic_devices $last "$prefix[lindex $words 0]_" $inside]
         } else {
             fail "cannot place the instance '[join $words]' of $cell"
         }
@@ -175,6 +191,7 @@ proc schematic_devices {cell} {
 
 # Read the schematic
 set subckts [dict create]
+set subckt_ports [dict create]
 set cell ""
 foreach path $schematic_files {
     foreach line [read_lines $path] {
@@ -183,6 +200,7 @@ foreach path $schematic_files {
         if {$head eq ".subckt"} {
             set cell [lindex $words 1]
             dict set subckts $cell {}
+            dict set subckt_ports $cell [lsearch -all -inline -not -regexp [lrange $words 2 end] {=}]
             if {$cell eq "core"} {
                 set schematic_ports [lsearch -all -inline -not -regexp [lrange $words 2 end] {=}]
             }
@@ -196,7 +214,8 @@ foreach path $schematic_files {
 if {![info exists schematic_ports]} {
     fail "the schematic files hold no subcircuit core"
 }
-set schematic [schematic_devices core]
+set schematic [schematic_devices core "" \
+    [dict create {*}[concat {*}[lmap port $schematic_ports {list $port $port}]]]]
 set schematic_count [llength $schematic]
 
 # Read both extractions
@@ -299,6 +318,94 @@ foreach dummy $dummies {
     lset merged $host $device
 }
 
+# Name the inner nets as the schematic does
+# Benches probe inner nets by their schematic names (v(xdut.xcore.gn1)). Starting from the ports,
+# each drawn device is paired with the one schematic device whose sizes and known nets fit, and
+# its other nets take that device's names.
+proc same_size {a b} {
+    if {$a eq "" || $b eq ""} {
+        return [expr {$a eq $b}]
+    }
+    return [expr {abs($a - $b) <= 0.01 * abs($b) + 1e-9}]
+}
+set drawn {}
+foreach device $merged {
+    lappend drawn [list [dict get $device model] [dict get $device l] [dict get $device w] \
+        [dict get $device nf] [list [dict get $device d] [dict get $device g] [dict get $device s] \
+        [dict get $device b]]]
+}
+foreach words $mim {
+    set sizes [dict create l {} w {}]
+    foreach word [lrange $words 4 end] {
+        regexp -nocase {^(w|l)=(\S+)$} $word -> key value
+        dict set sizes [string tolower $key] [spice_value $value]
+    }
+    lappend drawn [list [lindex $words 3] [dict get $sizes l] [dict get $sizes w] {} \
+        [lrange $words 1 2]]
+}
+set names [dict create]
+set taken [dict create]
+foreach port $schematic_ports {
+    dict set names $port $port
+    dict set taken $port $port
+}
+set open_drawn [lsearch -all -integer -not [lrepeat [llength $drawn] 0] 1]
+set open_schematic [lsearch -all -integer -not [lrepeat [llength $schematic] 0] 1]
+set progress 1
+while {$progress && [llength $open_drawn] > 0} {
+    set progress 0
+    foreach index $open_drawn {
+        lassign [lindex $drawn $index] model l w nf nets
+        set fits {}
+        foreach candidate $open_schematic {
+            lassign [lindex $schematic $candidate] s_model s_l s_w s_nf s_nets
+            if {$s_model ne $model || ![same_size $l $s_l] || ![same_size $w $s_w] \
+                    || $nf ne $s_nf} {
+                continue
+            }
+            set orders [list $s_nets]
+            if {$nf ne ""} {
+                lappend orders [lreplace [lreplace $s_nets 0 0 [lindex $s_nets 2]] 2 2 [lindex $s_nets 0]]
+            }
+            foreach order $orders {
+                set fit 1
+                foreach net $nets image $order {
+                    if {([dict exists $names $net] && [dict get $names $net] ne $image)
+                            || ([dict exists $taken $image] && [dict get $taken $image] ne $net)} {
+                        set fit 0
+                        break
+                    }
+                }
+                if {$fit} {
+                    lappend fits [list $candidate $order]
+                }
+            }
+        }
+        if {[llength $fits] == 0} {
+            fail "no schematic device fits the drawn $model l=$l w=$w nf=$nf on $nets"
+        }
+        # Pair only when every fit gives the same nets, as repeated units do
+        if {[llength [lsort -unique [lmap fit $fits {lindex $fit 1}]]] > 1} {
+            continue
+        }
+        lassign [lindex $fits 0] candidate order
+        foreach net $nets image $order {
+            dict set names $net $image
+            dict set taken $image $net
+        }
+        set open_drawn [lsearch -all -inline -not -exact $open_drawn $index]
+        set open_schematic [lsearch -all -inline -not -exact $open_schematic $candidate]
+        set progress 1
+    }
+}
+if {[llength $open_drawn] > 0} {
+    fail "cannot name the nets of [llength $open_drawn] drawn devices from the schematic"
+}
+proc name {net} {
+    global names
+    return [dget $names $net $net]
+}
+
 # Check against Magic's extraction
 set problems {}
 set magic_caps [dict get $magic caps]
@@ -328,7 +435,7 @@ foreach device $merged {
 if {$finger_total != [llength $kept]} {
     lappend problems "$finger_total fingers merged, [llength $kept] extracted"
 }
-set unmatched [lsearch -all -inline -not -index 1 $schematic {}]
+set unmatched [lsearch -all -inline -not -index 3 $schematic {}]
 foreach device $merged {
     set found -1
     set index 0
@@ -363,17 +470,19 @@ puts $handle ".subckt core [join $schematic_ports]"
 set index 0
 foreach device $merged {
     puts $handle [format "X%d %s %s %s %s %s w=%.9g l=%.9g nf=%d ad=%.9g as=%.9g pd=%.9g ps=%.9g" \
-        $index [dict get $device d] [dict get $device g] [dict get $device s] [dict get $device b] \
+        $index [name [dict get $device d]] [name [dict get $device g]] [name [dict get $device s]] \
+        [name [dict get $device b]] \
         [dict get $device model] [dict get $device w] [dict get $device l] [dict get $device nf] \
         [dict get $device ad] [dict get $device as] [dict get $device pd] [dict get $device ps]]
     incr index
 }
 foreach words $mim {
-    puts $handle "X$index [join [lrange $words 1 end]]"
+    puts $handle "X$index [name [lindex $words 1]] [name [lindex $words 2]] [join [lrange $words 3 end]]"
     incr index
 }
 foreach line [dict get $fingers cap_lines] {
-    puts $handle $line
+    lassign [regexp -all -inline {\S+} $line] element a b value
+    puts $handle "$element [name $a] [name $b] $value"
 }
 puts $handle ".ends core"
 close $handle
@@ -385,15 +494,23 @@ foreach line [read_lines $out_file] {
         lappend problems "a multiplier was written: $line"
     }
 }
-if {[dict get $written caps] ne $finger_caps} {
+set named_caps [dict create]
+dict for {key value} $finger_caps {
+    dict set named_caps [pair {*}[lmap net $key {name $net}]] $value
+}
+set named_junctions [dict create]
+dict for {key value} $expected_junctions {
+    dict set named_junctions [lmap net $key {name $net}] $value
+}
+if {[dict get $written caps] ne $named_caps} {
     lappend problems "the written capacitors differ from the extraction's"
 }
 if {[llength [dict get $written mos]] != [llength $merged]} {
     lappend problems "[llength [dict get $written mos]] transistors read back, [llength $merged] written"
 }
 set read_back [junctions [dict get $written mos]]
-foreach key [dict keys $expected_junctions] {
-    lassign [dict get $expected_junctions $key] area perimeter
+foreach key [dict keys $named_junctions] {
+    lassign [dict get $named_junctions $key] area perimeter
     lassign [dget $read_back $key {0.0 0.0}] got_area got_perimeter
     if {abs($got_area - $area) > 1e-6 * (1 + $area) \
             || abs($got_perimeter - $perimeter) > 1e-6 * (1 + $perimeter)} {

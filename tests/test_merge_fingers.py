@@ -42,7 +42,8 @@ def test_fingers_become_one_device_each(tmp_path):
     assert n["ad"] == pytest.approx(0.9)
     assert n["as"] == pytest.approx(2.45)
     assert n["ps"] == pytest.approx(4.58 + 2.58 + 4.58 + 6)
-    _, p = merged["sky130_fd_pr__pfet_01v8"]
+    nets, p = merged["sky130_fd_pr__pfet_01v8"]
+    assert nets == ["out", "xamp_bias", "vdd", "vdd"]
     assert p["nf"] == 2 and p["ad"] == pytest.approx(0.8) and p["as"] == pytest.approx(1.16)
 
 
@@ -54,6 +55,7 @@ def test_ports_capacitors_and_no_multiplier(tmp_path):
     assert not re.search(r"\sm\s*=", text)
     assert text.count("cap_mim_m3_1") == 1
     assert len(re.findall(r"^C\d", text, re.M)) == 3
+    assert "C2 xamp_bias vdd 1e-16" in text
 
 
 def test_unreadable_line_fails(tmp_path):
