@@ -134,8 +134,6 @@ N 820 -570 820 -470 {lab=p5}
 N 820 -410 820 -300 {lab=ncas}
 N 820 -300 820 -250 {lab=ncas}
 N 820 -190 820 -90 {lab=rn}
-N 820 -30 820 120 {lab=vss}
-N 800 -60 800 120 {lab=vss}
 N 780 -600 780 -530 {lab=pbias}
 N 780 -440 780 -380 {lab=pcas}
 N 780 -220 780 -300 {lab=ncas}
@@ -161,21 +159,12 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {half of M1c, regular Vt} 940 -225 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 820 -60 0 0 {name=Rn
-L=128.93
-model=res_high_po_1p41
-spiceprefix=X
-mult=1}
-T {W=1.41 L=128.93, 30.0 kohm at tt,
-0.15 V at 5 uA} 940 -72 0 0 0.2 0.2 {}
 
-N 1220 -720 1220 -630 {lab=vdd}
 N 1220 -570 1220 -470 {lab=rp}
 N 1220 -410 1220 -380 {lab=pcas}
 N 1220 -380 1220 -250 {lab=pcas}
 N 1220 -190 1220 -90 {lab=n6}
 N 1220 -30 1220 120 {lab=vss}
-N 1200 -600 1180 -600 {lab=vss}
 N 1180 -440 1180 -380 {lab=pcas}
 N 1180 -220 1180 -300 {lab=ncas}
 N 1180 -60 1180 -150 {lab=nbias}
@@ -184,16 +173,8 @@ N 1320 -720 1320 -440 {lab=vdd}
 N 1220 -220 1320 -220 {lab=vss}
 N 1220 -60 1320 -60 {lab=vss}
 N 1320 -220 1320 120 {lab=vss}
-C {lab_pin.sym} 1180 -600 0 0 {name=l13 lab=vss}
 C {lab_wire.sym} 1220 -480 1 0 {name=l14 lab=rp}
 C {lab_wire.sym} 1220 -160 1 0 {name=l15 lab=n6}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1220 -600 0 0 {name=Rp
-L=259.11
-model=res_high_po_1p41
-spiceprefix=X
-mult=1}
-T {W=1.41 L=259.11, 60.0 kohm at tt,
-0.25 V at 4.2 uA} 1340 -612 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -440 0 0 {name=My L=0.5 W=12 nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -253,8 +234,6 @@ N 2320 -720 2320 -630 {lab=vdd}
 N 2320 -570 2320 -470 {lab=p8}
 N 2320 -410 2320 -250 {lab=vcn}
 N 2320 -190 2320 -90 {lab=rcn}
-N 2320 -30 2320 120 {lab=vss}
-N 2300 -60 2300 120 {lab=vss}
 N 2280 -600 2280 -530 {lab=pbias}
 N 2280 -440 2280 -380 {lab=pcas}
 N 2280 -220 2260 -220 {lab=vcn}
@@ -283,19 +262,11 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {booster NMOS cascode replica} 2440 -225 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2320 -60 0 0 {name=Rcn
-L=107.28
-model=res_high_po_1p41
-spiceprefix=X
-mult=1}
-T {W=1.41 L=107.28, 25.0 kohm at tt} 2440 -65 0 0 0.2 0.2 {}
 
 N 2720 -720 2720 -630 {lab=vdd}
 N 2720 -570 2720 -470 {lab=p9}
 N 2720 -410 2720 -250 {lab=vrefn}
 N 2720 -190 2720 -90 {lab=rrn}
-N 2720 -30 2720 120 {lab=vss}
-N 2700 -60 2700 120 {lab=vss}
 N 2680 -600 2680 -530 {lab=pbias}
 N 2680 -440 2680 -380 {lab=pcas}
 N 2680 -220 2660 -220 {lab=vrefn}
@@ -324,12 +295,6 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {main NMOS cascode replica} 2840 -225 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2720 -60 0 0 {name=Rrn
-L=102.98
-model=res_high_po_1p41
-spiceprefix=X
-mult=1}
-T {W=1.41 L=102.98, 24.0 kohm at tt} 2840 -65 0 0 0.2 0.2 {}
 
 N 3120 -720 3120 -630 {lab=vdd}
 N 3120 -570 3120 -250 {lab=vbp}
@@ -368,11 +333,9 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3520 -600 2 1 {name=Cbp model=cap_mim_m3_1 W=2
 T {about 1 pF
 against kickback} 3620 -612 0 0 0.2 0.2 {}
 
-N 3880 -720 3880 -630 {lab=vdd}
 N 3880 -570 3880 -470 {lab=rcp}
 N 3880 -410 3880 -90 {lab=vcp}
 N 3880 -30 3880 120 {lab=vss}
-N 3860 -600 3840 -600 {lab=vss}
 N 3840 -440 3840 -390 {lab=vcp}
 N 3840 -390 3880 -390 {lab=vcp}
 N 3840 -60 3840 -150 {lab=nbias}
@@ -381,14 +344,7 @@ N 3980 -720 3980 -440 {lab=vdd}
 N 3880 -60 3980 -60 {lab=vss}
 N 3980 -60 3980 120 {lab=vss}
 N 3880 -340 4100 -340 {lab=vcp}
-C {lab_pin.sym} 3840 -600 0 0 {name=l22 lab=vss}
 C {lab_wire.sym} 3880 -480 1 0 {name=l23 lab=rcp}
-C {sky130_fd_pr/res_high_po_1p41.sym} 3880 -600 0 0 {name=Rcp
-L=107.28
-model=res_high_po_1p41
-spiceprefix=X
-mult=1}
-T {W=1.41 L=107.28, 25.0 kohm at tt} 4000 -605 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3860 -440 0 0 {name=Mcp L=0.35 W=5.33 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -401,12 +357,10 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {no cascode,
 W trimmed for its Vds} 4000 -72 0 0 0.2 0.2 {}
 
-N 4280 -720 4280 -630 {lab=vdd}
 N 4280 -570 4280 -470 {lab=rrp}
 N 4280 -410 4280 -250 {lab=vrefp}
 N 4280 -190 4280 -90 {lab=n12}
 N 4280 -30 4280 120 {lab=vss}
-N 4260 -600 4240 -600 {lab=vss}
 N 4240 -440 4240 -390 {lab=vrefp}
 N 4240 -390 4280 -390 {lab=vrefp}
 N 4240 -220 4240 -300 {lab=ncas}
@@ -417,15 +371,8 @@ N 4280 -220 4380 -220 {lab=vss}
 N 4280 -60 4380 -60 {lab=vss}
 N 4380 -220 4380 120 {lab=vss}
 N 4280 -340 4500 -340 {lab=vrefp}
-C {lab_pin.sym} 4240 -600 0 0 {name=l24 lab=vss}
 C {lab_wire.sym} 4280 -480 1 0 {name=l25 lab=rrp}
 C {lab_wire.sym} 4280 -160 1 0 {name=l26 lab=n12}
-C {sky130_fd_pr/res_high_po_1p41.sym} 4280 -600 0 0 {name=Rrp
-L=102.98
-model=res_high_po_1p41
-spiceprefix=X
-mult=1}
-T {W=1.41 L=102.98, 24.0 kohm at tt} 4400 -605 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4260 -440 0 0 {name=Mrefp L=0.35 W=4.8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -690,3 +637,289 @@ C {lab_pin.sym} 8600 -120 1 0 {name=l34 lab=vcn}
 C {lab_pin.sym} 8740 -120 1 0 {name=l35 lab=vcp}
 C {lab_pin.sym} 8880 -120 1 0 {name=l36 lab=vrefn}
 C {lab_pin.sym} 9020 -120 1 0 {name=l37 lab=vrefp}
+T {Series resistor pieces (step 1 placement)} -240 300 0 0 0.4 0.4 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 440 0 0 {name=Rn1
+L=24.82
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+N 0 470 0 490 {lab=rn_1}
+C {lab_wire.sym} 0 480 1 0 {name=l101 lab=rn_1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 520 0 0 {name=Rn2
+L=24.82
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+N 0 550 0 570 {lab=rn_2}
+C {lab_wire.sym} 0 560 1 0 {name=l102 lab=rn_2}
+N -20 440 -20 520 {lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 600 0 0 {name=Rn3
+L=24.82
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+N 0 630 0 650 {lab=rn_3}
+C {lab_wire.sym} 0 640 1 0 {name=l103 lab=rn_3}
+N -20 520 -20 600 {lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 680 0 0 {name=Rn4
+L=24.82
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+N 0 710 0 730 {lab=rn_4}
+C {lab_wire.sym} 0 720 1 0 {name=l104 lab=rn_4}
+N -20 600 -20 680 {lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 760 0 0 {name=Rn5
+L=24.82
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+N -20 680 -20 760 {lab=vss}
+N 0 410 0 390 {lab=rn}
+C {lab_pin.sym} 0 390 1 0 {name=l105 lab=rn}
+N 0 790 0 810 {lab=vss}
+C {lab_pin.sym} 0 810 3 0 {name=l106 lab=vss}
+C {lab_pin.sym} -20 440 0 0 {name=l107 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 300 440 0 0 {name=Rp10
+L=24.82
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+N 300 470 300 490 {lab=rp_9}
+C {lab_wire.sym} 300 480 1 0 {name=l108 lab=rp_9}
+C {sky130_fd_pr/res_high_po_1p41.sym} 300 520 0 0 {name=Rp9
+L=24.82
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+N 300 550 300 570 {lab=rp_8}
+C {lab_wire.sym} 300 560 1 0 {name=l109 lab=rp_8}
+N 280 440 280 520 {lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 300 600 0 0 {name=Rp8
+L=24.82
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+N 300 630 300 650 {lab=rp_7}
+C {lab_wire.sym} 300 640 1 0 {name=l110 lab=rp_7}
+N 280 520 280 600 {lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 300 680 0 0 {name=Rp7
+L=24.82
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+N 300 710 300 730 {lab=rp_6}
+C {lab_wire.sym} 300 720 1 0 {name=l111 lab=rp_6}
+N 280 600 280 680 {lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 300 760 0 0 {name=Rp6
+L=24.82
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+N 300 790 300 810 {lab=rp_5}
+C {lab_wire.sym} 300 800 1 0 {name=l112 lab=rp_5}
+N 280 680 280 760 {lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 300 840 0 0 {name=Rp5
+L=24.82
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+N 300 870 300 890 {lab=rp_4}
+C {lab_wire.sym} 300 880 1 0 {name=l113 lab=rp_4}
+N 280 760 280 840 {lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 300 920 0 0 {name=Rp4
+L=24.82
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+N 300 950 300 970 {lab=rp_3}
+C {lab_wire.sym} 300 960 1 0 {name=l114 lab=rp_3}
+N 280 840 280 920 {lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 300 1000 0 0 {name=Rp3
+L=24.82
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+N 300 1030 300 1050 {lab=rp_2}
+C {lab_wire.sym} 300 1040 1 0 {name=l115 lab=rp_2}
+N 280 920 280 1000 {lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 300 1080 0 0 {name=Rp2
+L=24.82
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+N 300 1110 300 1130 {lab=rp_1}
+C {lab_wire.sym} 300 1120 1 0 {name=l116 lab=rp_1}
+N 280 1000 280 1080 {lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 300 1160 0 0 {name=Rp1
+L=24.82
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+N 280 1080 280 1160 {lab=vss}
+N 300 410 300 390 {lab=vdd}
+C {lab_pin.sym} 300 390 1 0 {name=l117 lab=vdd}
+N 300 1190 300 1210 {lab=rp}
+C {lab_pin.sym} 300 1210 3 0 {name=l118 lab=rp}
+C {lab_pin.sym} 280 440 0 0 {name=l119 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 600 440 0 0 {name=Rcn1
+L=25.92
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+N 600 470 600 490 {lab=rcn_1}
+C {lab_wire.sym} 600 480 1 0 {name=l120 lab=rcn_1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 600 520 0 0 {name=Rcn2
+L=25.92
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+N 600 550 600 570 {lab=rcn_2}
+C {lab_wire.sym} 600 560 1 0 {name=l121 lab=rcn_2}
+N 580 440 580 520 {lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 600 600 0 0 {name=Rcn3
+L=25.92
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+N 600 630 600 650 {lab=rcn_3}
+C {lab_wire.sym} 600 640 1 0 {name=l122 lab=rcn_3}
+N 580 520 580 600 {lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 600 680 0 0 {name=Rcn4
+L=25.92
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+N 580 600 580 680 {lab=vss}
+N 600 410 600 390 {lab=rcn}
+C {lab_pin.sym} 600 390 1 0 {name=l123 lab=rcn}
+N 600 710 600 730 {lab=vss}
+C {lab_pin.sym} 600 730 3 0 {name=l124 lab=vss}
+C {lab_pin.sym} 580 440 0 0 {name=l125 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 900 440 0 0 {name=Rcp4
+L=25.92
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+N 900 470 900 490 {lab=rcp_3}
+C {lab_wire.sym} 900 480 1 0 {name=l126 lab=rcp_3}
+C {sky130_fd_pr/res_high_po_1p41.sym} 900 520 0 0 {name=Rcp3
+L=25.92
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+N 900 550 900 570 {lab=rcp_2}
+C {lab_wire.sym} 900 560 1 0 {name=l127 lab=rcp_2}
+N 880 440 880 520 {lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 900 600 0 0 {name=Rcp2
+L=25.92
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+N 900 630 900 650 {lab=rcp_1}
+C {lab_wire.sym} 900 640 1 0 {name=l128 lab=rcp_1}
+N 880 520 880 600 {lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 900 680 0 0 {name=Rcp1
+L=25.92
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+N 880 600 880 680 {lab=vss}
+N 900 410 900 390 {lab=vdd}
+C {lab_pin.sym} 900 390 1 0 {name=l129 lab=vdd}
+N 900 710 900 730 {lab=rcp}
+C {lab_pin.sym} 900 730 3 0 {name=l130 lab=rcp}
+C {lab_pin.sym} 880 440 0 0 {name=l131 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1200 440 0 0 {name=Rrn1
+L=24.84
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+N 1200 470 1200 490 {lab=rrn_1}
+C {lab_wire.sym} 1200 480 1 0 {name=l132 lab=rrn_1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1200 520 0 0 {name=Rrn2
+L=24.84
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+N 1200 550 1200 570 {lab=rrn_2}
+C {lab_wire.sym} 1200 560 1 0 {name=l133 lab=rrn_2}
+N 1180 440 1180 520 {lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1200 600 0 0 {name=Rrn3
+L=24.84
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+N 1200 630 1200 650 {lab=rrn_3}
+C {lab_wire.sym} 1200 640 1 0 {name=l134 lab=rrn_3}
+N 1180 520 1180 600 {lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1200 680 0 0 {name=Rrn4
+L=24.84
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+N 1180 600 1180 680 {lab=vss}
+N 1200 410 1200 390 {lab=rrn}
+C {lab_pin.sym} 1200 390 1 0 {name=l135 lab=rrn}
+N 1200 710 1200 730 {lab=vss}
+C {lab_pin.sym} 1200 730 3 0 {name=l136 lab=vss}
+C {lab_pin.sym} 1180 440 0 0 {name=l137 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1500 440 0 0 {name=Rrp4
+L=24.84
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+N 1500 470 1500 490 {lab=rrp_3}
+C {lab_wire.sym} 1500 480 1 0 {name=l138 lab=rrp_3}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1500 520 0 0 {name=Rrp3
+L=24.84
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+N 1500 550 1500 570 {lab=rrp_2}
+C {lab_wire.sym} 1500 560 1 0 {name=l139 lab=rrp_2}
+N 1480 440 1480 520 {lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1500 600 0 0 {name=Rrp2
+L=24.84
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+N 1500 630 1500 650 {lab=rrp_1}
+C {lab_wire.sym} 1500 640 1 0 {name=l140 lab=rrp_1}
+N 1480 520 1480 600 {lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1500 680 0 0 {name=Rrp1
+L=24.84
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+N 1480 600 1480 680 {lab=vss}
+N 1500 410 1500 390 {lab=vdd}
+C {lab_pin.sym} 1500 390 1 0 {name=l141 lab=vdd}
+N 1500 710 1500 730 {lab=rrp}
+C {lab_pin.sym} 1500 730 3 0 {name=l142 lab=rrp}
+C {lab_pin.sym} 1480 440 0 0 {name=l143 lab=vss}
+T {Rn: 5 pieces, W=1.41 L=24.82 each, in series:
+30.0 kohm at tt, 0.15 V at 5 uA.
+L = (128.93 - 4 x 1.207) / 5} 40 340 0 0 0.2 0.2 {}
+T {Rp: 10 pieces, W=1.41 L=24.82 each, in series:
+60.0 kohm at tt, 0.25 V at 4.2 uA.
+L = (259.11 - 9 x 1.207) / 10 = 24.825,
+taken as Rn's piece} 340 340 0 0 0.2 0.2 {}
+T {Rcn: 4 pieces, W=1.41 L=25.92 each,
+in series: 25.0 kohm at tt.
+L = (107.28 - 3 x 1.207) / 4} 640 340 0 0 0.2 0.2 {}
+T {Rcp: 4 pieces, W=1.41 L=25.92 each,
+in series: 25.0 kohm at tt.
+L = (107.28 - 3 x 1.207) / 4} 940 340 0 0 0.2 0.2 {}
+T {Rrn: 4 pieces, W=1.41 L=24.84 each,
+in series: 24.0 kohm at tt.
+L = (102.98 - 3 x 1.207) / 4} 1240 340 0 0 0.2 0.2 {}
+T {Rrp: 4 pieces, W=1.41 L=24.84 each,
+in series: 24.0 kohm at tt.
+L = (102.98 - 3 x 1.207) / 4} 1540 340 0 0 0.2 0.2 {}
+T {Resistor pieces. Every resistor but Rb is drawn folded, as equal straight pieces near Rb's length,
+each piece its own device. The model puts a head of 345.8 ohm / (W + 0.156), 221 ohm at tt, and
+0.247 um of extra body in every piece, together worth 1.207 um of body at tt (1.224 um at ss_cold,
+1.187 um at ff_hot). Each added piece therefore takes 1.207 um off the summed length, which keeps
+every resistor at its value at tt and within 0.09% of it at ss_cold and ff_hot. Split at the
+old summed length, the same pieces would simulate 3.3 to 4.2% high.} -240 1320 0 0 0.25 0.25 {}
