@@ -13,9 +13,11 @@ WIDTH = 1400
 
 
 def main(png_folder, cells):
+    """cells as CELL or CELL:WIDTH, for a sheet too large to read at the default width"""
     rcfile = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "xschem" / "xschemrc"
     (Path(os.environ["HOME"]) / ".xschem").mkdir(exist_ok=True)
-    for cell in cells:
+    for arg in cells:
+        cell, _, width = arg.partition(":")
         print(f"schematic_image: {cell}")
 
         # export the sheet as SVG on a light background
@@ -31,7 +33,7 @@ def main(png_folder, cells):
             # render it to PNG, on a small palette to keep the file small
             png = Path(png_folder) / f"{cell}.png"
             cairosvg.svg2png(url=str(svg), write_to=str(png), background_color="white",
-                             output_width=WIDTH)
+                             output_width=int(width or WIDTH))
             Image.open(png).convert("RGB").quantize(colors=32).save(png, optimize=True)
 
 
