@@ -31,7 +31,8 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix
 T {M2: brings cb to the input;
 wide, so cb follows it before
 the gate charge pulls cb
-far below vss} 320 600 0 0 0.16 0.16 {}
+far below vss; body on cb in
+the p-well of M6} 320 600 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M6 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -153,7 +154,6 @@ N 420 -30 420 -320 {lab=a}
 N -400 -320 20 -320 {lab=a}
 N 20 -320 420 -320 {lab=a}
 N 60 0 60 360 {lab=vss}
-N 460 0 460 360 {lab=vss}
 N 1220 30 1220 360 {lab=vss}
 N 1260 0 1260 360 {lab=vss}
 N 3620 30 3620 360 {lab=vss}
@@ -193,3 +193,4 @@ C {lab_wire.sym} 820 -400 0 0 {name=l2 lab=x}
 C {lab_wire.sym} 1600 -480 0 0 {name=l3 lab=ct}
 C {lab_wire.sym} 1220 -240 0 0 {name=l4 lab=cb}
 C {lab_wire.sym} 3620 -160 0 0 {name=l5 lab=mid}
+C {lab_pin.sym} 460 0 0 1 {name=l6 sig_type=std_logic lab=cb}

@@ -62,22 +62,23 @@ set num_threads=1
 echo "bootswitch_check: 1 us ramp, power-down from 3.08 to 7.98 us"
 tran 0.05n 9u 0 0.2n
 
-* on-resistance 40 ns into P1, in steady running and after power-down
-echo "bootswitch_check: on-resistance at 0.7 to 1.1 V"
+* on-resistance averaged from 10 to 45 ns into P1
+* Average each current over 35 ns of the on phase, because a single instant moved by up to
+* 0.6 ohm between reruns.
+echo "bootswitch_check: on-resistance at 0.7 to 1.1 V, mean over 10 to 45 ns into P1"
 let ron_vec = vector(5)
 let ron_resume_vec = vector(5)
-let ron_first_vec = vector(5)
-meas tran i07 find i(vi07) at=2.04u
-meas tran i08 find i(vi08) at=2.04u
-meas tran i09 find i(vi09) at=2.04u
-meas tran i10 find i(vi10) at=2.04u
-meas tran i11 find i(vi11) at=2.04u
-meas tran j07 find i(vi07) at=8.04u
-meas tran j08 find i(vi08) at=8.04u
-meas tran j09 find i(vi09) at=8.04u
-meas tran j10 find i(vi10) at=8.04u
-meas tran j11 find i(vi11) at=8.04u
-meas tran k09 find i(vi09) at=1.04u
+meas tran i07 avg i(vi07) from=2.01u to=2.045u
+meas tran i08 avg i(vi08) from=2.01u to=2.045u
+meas tran i09 avg i(vi09) from=2.01u to=2.045u
+meas tran i10 avg i(vi10) from=2.01u to=2.045u
+meas tran i11 avg i(vi11) from=2.01u to=2.045u
+meas tran j07 avg i(vi07) from=8.01u to=8.045u
+meas tran j08 avg i(vi08) from=8.01u to=8.045u
+meas tran j09 avg i(vi09) from=8.01u to=8.045u
+meas tran j10 avg i(vi10) from=8.01u to=8.045u
+meas tran j11 avg i(vi11) from=8.01u to=8.045u
+meas tran k09 avg i(vi09) from=1.01u to=1.045u
 let ron_vec[0] = 1m/abs(i07)
 let ron_vec[1] = 1m/abs(i08)
 let ron_vec[2] = 1m/abs(i09)
@@ -120,6 +121,29 @@ meas tran idd_pd avg i(vcell) from=5u to=7.5u
 let idd_pd_na = abs(idd_pd)/1n
 echo "idd_pd_na = $&idd_pd_na"
 
+* peaks of the clocks and of the boosted nodes of xs over the whole run
+echo "bootswitch_check: clock and boosted node peaks"
+let p1t_peak = vecmax(v(p1t))
+let p1t_low = vecmin(v(p1t))
+let p1b_peak = vecmax(v(p1b))
+let p1b_low = vecmin(v(p1b))
+let g_peak = vecmax(v(xs.g))
+let ct_peak = vecmax(v(xs.ct))
+let x_peak = vecmax(v(xs.x))
+let cb_peak = vecmax(v(xs.cb))
+let cb_low = vecmin(v(xs.cb))
+let mid_peak = vecmax(v(xs.mid))
+echo "p1t_peak_v = $&p1t_peak"
+echo "p1t_low_v = $&p1t_low"
+echo "p1b_peak_v = $&p1b_peak"
+echo "p1b_low_v = $&p1b_low"
+echo "g_peak_v = $&g_peak"
+echo "ct_peak_v = $&ct_peak"
+echo "x_peak_v = $&x_peak"
+echo "cb_peak_v = $&cb_peak"
+echo "cb_low_v = $&cb_low"
+echo "mid_peak_v = $&mid_peak"
+
 * largest difference between the terminals of each device of xs over the whole run
 echo "bootswitch_check: device stress"
 define hi(p, q) (p + q + abs(p - q))/2
@@ -137,7 +161,7 @@ let vclkb = v(p1b)
 let v0 = 0*va
 let stress = vector(9)
 let stress[0] = hi(vecmax(hi(hi(va, vb), vg) - lo(lo(va, vb), vg)), vecmax(hi(va, vb) - lo(lo(va, vb), v0)))
-let stress[1] = hi(vecmax(hi(hi(va, vcb), vg) - lo(lo(va, vcb), vg)), vecmax(hi(va, vcb) - lo(lo(va, vcb), v0)))
+let stress[1] = vecmax(hi(hi(va, vcb), vg) - lo(lo(va, vcb), vg))
 let stress[2] = vecmax(hi(hi(vcb, vclkb), v0) - lo(lo(vcb, vclkb), v0))
 let stress[3] = vecmax(hi(hi(vct, vg), vd) - lo(lo(vct, vg), vd))
 let stress[4] = vecmax(hi(hi(vg, vx), vct) - lo(lo(vg, vx), vct))
