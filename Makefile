@@ -32,7 +32,7 @@ layout-image: layout
 
 # pictures of the main leaf schematics for the documents
 schematic-images:
-	$(PYTHON) doc/schematic_image.py doc/img ota_main booster_n booster_p
+	$(PYTHON) doc/schematic_image.py doc/img ota_main booster_n booster_p bootswitch
 
 meas-test:
 	$(PYTHON) -m pytest -q tests
