@@ -81,8 +81,8 @@ C {sky130_fd_pr/pfet_01v8.sym} 720 -60 0 0 {name=M5 L=0.15 W=20 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {a third of M11, so out_pre
-rises after out_pre_n} 850 -82 0 0 0.2 0.2 {}
+T {weak, so M7 turns off
+after M8 conducts} 850 -82 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 60 0 0 {name=M6 L=0.15 W=24 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
