@@ -31,16 +31,17 @@ N -200 80 -200 160 {lab=vss}
 N 0 -120 0 160 {lab=vss}
 N 200 80 200 160 {lab=vss}
 N 460 80 460 160 {lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} -260 -460 0 0 {name=M3 L=0.5 W=490 nf=36 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} -260 -460 0 0 {name=M3 L=0.5 W=539 nf=36 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N -300 -460 -280 -460 {lab=vbp}
 N -240 -460 -200 -460 {lab=vdd}
 C {lab_pin.sym} -200 -460 0 1 {name=l1 lab=vdd}
-T {1.08 mA, wide for low Vdsat so outp can
+T {1.19 mA, 8% over the tail so f1 stays up
+while slewing. Wide for low Vdsat so outp can
 swing high at fast, hot, low supply} -230 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 -460 0 1 {name=M4 L=0.5 W=490 nf=36 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 260 -460 0 1 {name=M4 L=0.5 W=539 nf=36 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -109,25 +110,28 @@ N 0 -210 240 -210 {lab=tail}
 N 240 -210 240 -280 {lab=tail}
 N 0 -210 0 -180 {lab=tail}
 C {lab_wire.sym} -120 -210 0 0 {name=l8 lab=tail}
-C {sky130_fd_pr/nfet_01v8.sym} -20 -150 0 0 {name=Mt L=1 W=231 nf=16 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} -20 -150 0 0 {name=Mt L=1 W=254 nf=16 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N -60 -150 -40 -150 {lab=vbn}
 N 0 -150 40 -150 {lab=vss}
 C {lab_pin.sym} 40 -150 0 1 {name=l9 lab=vss}
-T {1.0 mA, long L for flicker
-and matching with the sinks} 10 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -480 -110 0 0 {name=M7 L=0.35 W=130 nf=10 mult=1
+T {1.1 mA sets the slew current, which
+holds the full-scale step under 20 ns
+at ss_cold. Long L for flicker and
+matching with the sinks} 10 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -480 -110 0 0 {name=M7 L=0.35 W=143 nf=10 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N -520 -110 -500 -110 {lab=gn1}
 N -460 -110 -420 -110 {lab=vss}
 C {lab_pin.sym} -420 -110 0 1 {name=l10 lab=vss}
-T {580 uA, gate near 1.0 V
+T {640 uA, widened with its current
+so the gate stays near 1.0 V
 from booster_n} -450 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 480 -110 0 1 {name=M8 L=0.35 W=130 nf=10 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 480 -110 0 1 {name=M8 L=0.35 W=143 nf=10 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -147,18 +151,18 @@ N 460 -10 460 20 {lab=s2}
 N 460 -40 600 -40 {lab=s2}
 N 200 -10 460 -10 {lab=s2}
 N 200 -10 200 20 {lab=s2}
-C {sky130_fd_pr/nfet_01v8.sym} -480 50 0 0 {name=M9 L=1 W=85.6 nf=8 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} -480 50 0 0 {name=M9 L=1 W=94.2 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -500 50 0 0 {name=l12 lab=vbn}
 N -460 50 -420 50 {lab=vss}
 C {lab_pin.sym} -420 50 0 1 {name=l13 lab=vss}
-T {360 uA fixed, trimmed so that cmc
+T {400 uA fixed, trimmed so that cmc
 sits near vbn at tt. L=1 cuts the
 flicker that dominated the noise
 at L=0.5} -450 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 480 50 0 1 {name=M10 L=1 W=85.6 nf=8 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 480 50 0 1 {name=M10 L=1 W=94.2 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -166,16 +170,18 @@ C {lab_pin.sym} 500 50 0 1 {name=l14 lab=vbn}
 N 420 50 460 50 {lab=vss}
 C {lab_pin.sym} 420 50 0 0 {name=l15 lab=vss}
 T {matched to M9} 450 90 0 1 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -220 50 0 0 {name=M11 L=1 W=52.2 nf=4 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} -220 50 0 0 {name=M11 L=1 W=58 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N -260 50 -240 50 {lab=cmc}
 N -200 50 -160 50 {lab=vss}
 C {lab_pin.sym} -160 50 0 1 {name=l16 lab=vss}
-T {220 uA set by the common-mode
-feedback, L=1 as for M9} -190 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 220 50 0 1 {name=M12 L=1 W=52.2 nf=4 mult=1
+T {240 uA set by the common-mode
+feedback, L=1 as for M9. 58 um,
+not 57.4, because 57 to 57.6 um
+fails via1 enclosure in layout} -190 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 220 50 0 1 {name=M12 L=1 W=58 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
