@@ -12,15 +12,15 @@ cout outp outn 8.7f
 
 * Loads to ground
 cinp inp vss 43.9f
-cinn inn vss 44.0f
-coutp outp vss 250.5f
-coutn outn vss 258.4f
-cf1 f1 vss 271.5f
-cf2 f2 vss 265.5f
-cs1 s1 vss 115.9f
-cs2 s2 vss 113.2f
-cgn1 gn1 vss 54.2f
-cgn2 gn2 vss 53.8f
-cgp1 gp1 vss 66.2f
-cgp2 gp2 vss 65.8f
+cinn inn vss 43.9f
+coutp outp vss 254.8f
+coutn outn vss 262.7f
+cf1 f1 vss 284.8f
+cf2 f2 vss 278.8f
+cs1 s1 vss 126.3f
+cs2 s2 vss 123.4f
+cgn1 gn1 vss 55.8f
+cgn2 gn2 vss 55.4f
+cgp1 gp1 vss 66.6f
+cgp2 gp2 vss 66.2f
 .ends core_wires
