@@ -9,7 +9,7 @@ PYTHON ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE_SCHEMATIC := spice/core.spice build/xschem/ota_main.spice build/xschem/booster_n.spice build/xschem/booster_p.spice
 
-.PHONY: all netlists layout layout-image schematic-images test meas-test signoff sim op crossings sfdr-sweep mismatch plots clean
+.PHONY: all netlists gds layout layout-image schematic-images test meas-test signoff sim op crossings sfdr-sweep mismatch plots clean
 
 # main function at tt: the stage bench, about two minutes
 all: netlists layout
@@ -19,13 +19,16 @@ all: netlists layout
 netlists:
 	tclsh flow/netlist.tcl build/xschem $(CELLS)
 
-# drawn core from its Magic script, GDS under build/layout, and its extraction with merged fingers
-layout: netlists
+# drawn core from its Magic script, GDS under build/layout
+gds: netlists
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl < /dev/null > core.log 2>&1 \
 	    || { tail -n 30 core.log; exit 1; }
 	grep -E '^(ota_main|booster_n|booster_p|core_array|core):' build/layout/core.log
 	test -s build/layout/core.gds
+
+# the drawn core and its extraction with merged fingers, which the benches simulate
+layout: gds
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../flow/extract_core.tcl < /dev/null > extract.log 2>&1 \
 	    || { tail -n 30 extract.log; exit 1; }
 	grep -q 'exttospice finished' build/layout/extract.log
