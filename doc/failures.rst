@@ -195,3 +195,35 @@ Operating point lost at ss_cold with the power-down pulls
     run without the pulls on pbias and nbias. With nbias floating too, M11 drew 88 uA at tt in
     power-down from the pull-up on vcp. Fix: pbias alone floats in power-down, because every
     mirror on it feeds a cascode on pcas, which is pulled to vdd.
+
+Layout fault refused by its own build
+    Once ``make layout`` ran the finger merge, the cross-quad slip stopped in its build, because
+    the merge step finds no schematic device for the miswired input piece. signoff counts a
+    failed build as no catch. Fix: the fault builds the GDS alone (``make gds``), and LVS reports
+    the slip as before.
+
+Clock kick above the supply
+    p1t peaked at 1.99 V at ff_hot as it fell at the end of P1: the pre-driver's fast edge pushed
+    M7's gate charge into the output while M8 had not yet turned on. A slower pre-driver, an lvt
+    M8 or 50 to 100 fF more on the output only brought the kick to 60 to 88 mV, because it is set
+    by M7's own resistance. Fix: M8 has its own gate driver (M11, M12), so it conducts before M7's
+    gate rises. The same driver on M10 fixed p1b's smaller kick but made outb fall a stage early
+    and raised the edge skew at ss_cold from 0.018 to 0.054 ns, so it was dropped.
+
+Boost node below vss at the start of P1
+    cb dipped 60 to 70 mV below vss at every P1 start, which put 1.946 V between M6's gate and
+    cb at ff_hot. Widening M2 from 16 to 24 um cut the dip by 11 mV but added 0.43 ohm of
+    on-resistance. Fix: M2's body moved to cb, in the p-well of M6, so it conducts sooner and its
+    gate-to-bulk falls from 2.74 to 1.69 V.
+
+Sink row failing DRC at 57.4 um
+    The 10% wider current sinks M11 and M12 at 57.4 um failed Magic's full rules with 480 via1
+    enclosure markers along their strap row, and so did every width from 57.0 to 57.6 um. 52.2
+    and 58 um pass. Fix: M11 and M12 at 58 um, noted on the sheet. The cause in the strap
+    placement was not traced.
+
+Settling read 0.56 ns slow outside signoff
+    A copy of the step deck run with plain ngspice gave 20.771 ns for a circuit that signoff
+    measures at 20.207 ns, because signoff sets ngspice's compatibility mode (ngbehavior=hsa).
+    With the same setting the copy reproduced 20.207 ns. Fix: every settling figure comes from
+    ``signoff sim`` or ``signoff run``.

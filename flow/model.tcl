@@ -99,15 +99,15 @@ proc figures {label args} {
 cd $folder
 
 # the sine bench's stimulus on transistors, beside the block simulations
-# Only typical carries the agreement row, and this run takes about ten minutes.
+# Only typical carries the agreement row, and this run takes about four minutes.
 set compare [expr {$corner eq "tt"}]
 if {$compare} {
     launch sine benches/sine.spice
 }
 
-# block simulations, side by side
-# They share nothing, so the bench takes as long as its longest run, which keeps the fault
-# runs of the model short.
+# block simulations, two at a time
+# signoff counts this bench as one run on one core, so it keeps to two ngspice runs at once
+# (three at tt, with the sine) to leave the other benches' time-outs their room on two cores.
 set blocks {
     sampling benches/model/sampling.spice
     stage benches/stage.spice
@@ -116,10 +116,16 @@ set blocks {
     step benches/step.spice
     noise benches/noise.spice
 }
+set started {}
 foreach {name deck} $blocks {
+    if {[llength $started] >= 2} {
+        finish [lindex $started 0]
+        set started [lrange $started 1 end]
+    }
     launch $name $deck
+    lappend started $name
 }
-foreach {name deck} $blocks {
+foreach name $started {
     finish $name
 }
 foreach file {sampling.txt stage.txt step.txt} {
