@@ -18,10 +18,10 @@ Blocks
      - Content
      - Current at tt
    * - ota_main
-     - NMOS-input folded cascode: lvt input pair (173/0.4 um), pfet_01v8 top sources (490/0.5 um,
-       1.08 mA each), pfet_01v8_lvt cascodes, nfet_01v8 cascodes, sinks at L = 1 split into a fixed
-       part on vbn and a part on cmc
-     - 2.16 mA
+     - NMOS-input folded cascode: lvt input pair (173/0.4 um), pfet_01v8 top sources (539/0.5 um,
+       1.19 mA each), pfet_01v8_lvt cascodes, nfet_01v8 cascodes, sinks at L = 1 split into a fixed
+       part on vbn and a part on cmc; tail 254/1 um, 1.10 mA
+     - 2.37 mA
    * - booster_n
      - PMOS-input folded cascode that senses the NMOS cascode sources (near 0.25 V) and drives
        their gates (near 1.0 V); its own common-mode feedback holds its outputs at vrefn; 0.15 pF
@@ -38,12 +38,13 @@ Blocks
    * - bias
      - constant-gm beta multiplier on res_high_po_1p41 with cascoded mirrors, a start-up branch
        and a power-down input; makes vbn, vbp, the boosters' cascode biases and their common-mode
-       references from replicas of the devices they set
+       references from replicas of the devices they set; each long resistor is written as the
+       equal straight pieces that will be drawn (about 25 um each)
      - 0.13 mA
    * - bootswitch
      - bootstrapped NMOS sampling switch: lvt 40/0.15 um in 8 fingers, sizes as instance
        parameters, and a 1 pF MIM capacitor charged to vdd while p1 is low and placed between
-       the input and the switch gate during P1; 22 to 28 ohm over the input range
+       the input and the switch gate during P1; 23 to 27 ohm over the input range
      - leakage only
    * - tgate
      - lvt transmission gate, sizes as instance parameters: 10/20 um for the top plates, 40/80 um
@@ -51,7 +52,8 @@ Blocks
      - none
    * - clkbuf
      - inverter chain with a true and a complement output, edges aligned within 0.04 ns and under
-       0.05 ns into the sampling switches
+       0.05 ns into the sampling switches; the true output's last pull-down has its own driver,
+       so the output stays within 30 mV of vdd as it falls
      - 0.03 mA each
    * - core
      - ota_main, both boosters, Cs and Cf as four 250 fF MIM units a side, and Co of ten units
@@ -59,7 +61,8 @@ Blocks
      -
 
 The leaf cells are xschem schematics under xschem/, with the reason for each size beside its
-device. The amplifier and its two boosters are shown below (``make schematic-images``).
+device. The amplifier, its two boosters, the sampling switch and the bias generator are shown
+below (``make schematic-images``).
 
 .. image:: img/ota_main.png
 
@@ -67,14 +70,30 @@ device. The amplifier and its two boosters are shown below (``make schematic-ima
 
 .. image:: img/booster_p.png
 
+The sampling switch is drawn around its boost capacitor C1: M3 and M4 charge it to vdd while p1
+is low, M5 to M9 pass its top to the gate g of M1 during P1 and hold g at vss otherwise, and M2
+brings the bottom plate cb to the input. M6 and M2 sit in a p-well of their own over deep n-well
+with its body on cb, M8 in one on mid, and M4 and M5 share an n-well on ct. The gate of M1 sees up
+to 2.74 V against its body while the channel conducts, and at most 1.64 V against the channel.
+Every other terminal pair stays within 1.95 V at every corner.
+
+.. image:: img/bootswitch.png
+
+The bias generator is drawn in sections: the constant-gm core, the bias lines it hands out
+(vbn, vcn, vrefn, vbp, vcp, vrefp), the start-up, the power-down devices and the wire loads.
+
+.. image:: img/bias.png
+
 Layout
 ------
 
 The core (ota_main, both boosters and the capacitor array) is drawn by layout/core.tcl in Magic
 from the kit's device generators. ``make layout`` writes build/layout/core.gds and prints the
 drawn width of every device against its netlist, stopping on a difference over 1%. It is 190 by
-219 um. The rest of the stage (bias, clock buffers, gates and CMFB) is not drawn, and its benches
-run it on the schematic.
+226 um. It then extracts the core with Magic and merges each device's fingers back into one
+device (build/layout/core_merged.spice), which is the netlist that the clocked benches simulate
+for the core. The rest of the stage (bias, clock buffers, gates and CMFB) is not drawn, and its
+benches run it on the schematic.
 
 .. image:: img/core_layout.png
 

@@ -6,7 +6,10 @@ plan and the locked limits. They worked concrete cases by hand and ran no simula
 review of the plan added case S1, a review of its layout and model sections added R9 to R12, and
 a reading of the first cut's netlists, benches and sign-off logs added D1 to D5. A third round,
 on the power-down mode, the whole stage drawn and the residue stage, added R13 to R17, and a run of
-the core-drawn stage as CI and a new user run it added D6 to D9. Each row gives the failing case,
+the core-drawn stage as CI and a new user run it added D6 to D9. A run of the power-down stage's
+CI pinned to two cores and a reading of its benches, switch and sheets added D10 to D16, a review
+of the plan for a two-core sign-off added R18 to R22, and a review of the plan for drawing the
+whole stage added R23 to R25. Each row gives the failing case,
 its severity, what the design does about it and the run that covers it. Runs named here are ``make sim`` or ``signoff run`` on
 the schematic unless the row says otherwise.
 
@@ -259,3 +262,142 @@ the schematic unless the row says otherwise.
      - Planned: shorter wires on f1 and f2 when the core is redrawn for the stage.
      - Planned: the step bench at ss_cold on the extracted stage, against 20.2 ns now (CI run
        of 2026-12-26, 01:08 UTC).
+
+   * - D10
+     - CI pinned to two cores ended red after 5167 s. The step runs and the fresh clone's
+       stage bench passed time-outs that had been set from CPU times on eight cores, because
+       five runs shared two cores. Most of the cost was Magic's extraction of the core, which
+       writes its 49 transistors as 334 fingers, 36 of them shorted dummies.
+     - Blocks every landing on a two-core machine.
+     - ``make layout`` merges each device's fingers back into one device (flow/merge_fingers.tcl:
+       summed W and junctions, nf the finger count, never m, dummies dropped, every wiring
+       capacitor kept), and both configurations give that netlist to signoff as the core's
+       extraction. Each clocked bench was compared once, fingers against merged, at its
+       tightest corner. Time-outs come from the merged runs' CPU times with room for six runs
+       on two cores, and the model bench runs two block simulations at a time.
+     - The comparison of 2026-12-26, 07:46 UTC (doc/verification.rst, Extraction with merged
+       fingers), and @@TWOCORE@@.
+   * - D11
+     - The switches' clock p1t peaked above the supply at ff_hot. The peak was 1.99 V as p1t
+       fell at the end of P1, where the pre-driver pushed M7's gate charge into the output
+       before M8 turned on. The 1.946 V that had been read was M6's gate to cb, with cb
+       pulled 60 mV below vss as C1 lifts the gate.
+     - Degrades a reliability margin.
+     - M8 of the clock buffer has its own gate driver, and M2 of the switch has its body on cb.
+       p1t now peaks at 1.927 V and the worst terminal pair of the switch is 1.944 V (p1b on M3
+       and M9) at ff_hot. The switch's bench prints the peak of every clock and boosted node.
+     - bootswitch_check and clkbuf_edges at the three corners (2026-12-26, 07:18 UTC), and
+       the stage benches of the sign-off run.
+   * - D12
+     - M6 and M8 of each switch have their bodies on cb and mid, and M4 and M5 on ct. On the
+       common substrate LVS of the drawn stage fails, and tying the bodies would move the
+       switch's terminal voltages.
+     - Blocks the stage's LVS.
+     - Planned: the stage's layout draws M6 (with M2) and M8 in p-wells of their own over deep
+       n-well, and M4 and M5 in one n-well on ct. The switch's sheet names each body's well.
+     - Planned, no run yet: the stage's lvs, and the switch's terminal voltages on the
+       extracted stage.
+   * - D13
+     - settling_fast missed by 0.2 ns at ss_cold (20.207 ns). The full-scale step is 1.72 V
+       from the P2 edge and slews at 0.143 V/ns for about 10 ns, because the tail gives 826 uA
+       and the top sources only 8% more.
+     - Misses a stretch row.
+     - Fourth attempt: the tail, top sources, NMOS cascodes and both sink pairs a tenth wider,
+       which raises power from 4.95 to 5.32 mW at tt. An output reset was ruled out because it
+       halves the step that the row names.
+     - The step bench at ss_cold after the last circuit change: 18.615 ns finger by finger and
+       18.562 ns merged (2026-12-26, 07:46 UTC).
+   * - D14
+     - The linear benches' output and top-plate common modes at ff_hot were 8.7 and 9.2 mV
+       from the clocked stage's, against 5.
+     - Misleads the linear benches at ff_hot.
+     - @@D14FIX@@
+     - @@D14RUN@@
+   * - D15
+     - The switch sheet was a row of ten devices under long wires and the bias sheet one strip of
+       about fifty devices. Neither read as a circuit.
+     - Degrades review and reuse.
+     - The switch is redrawn around its boost capacitor and the bias generator in labelled
+       sections (constant-gm core, bias lines, start-up, power-down). Both pictures are in the
+       datasheet.
+     - The sorted netlists of each sheet before and after its redraw, equal line for line
+       (2026-12-26, doc/verification.rst, Drawn schematics).
+   * - D16
+     - The SFDR sweep's deck repeated the sine deck's head, the crossings flow kept its own bench
+       list, and the switch bench read its on-resistance at one instant, which moved by 0.6 ohm
+       between runs.
+     - Degrades upkeep.
+     - The sweep runs benches/sine.spice with its cycle count as a parameter, the crossings
+       read flow/crossings.list, and the on-resistance is averaged over 10 to 45 ns of P1.
+     - ``make sfdr-sweep`` and ``make crossings`` once (doc/verification.rst), and
+       bootswitch_check at three corners.
+   * - R18
+     - signoff asks of a project's extraction only that it match the schematic and hold half of
+       Magic's capacitance. A merged netlist with m, a wrong nf, lost junctions or capacitors on
+       the wrong nets would pass. Magic lumps a net's junction area onto one device (192 um2
+       on one of the core's dummies).
+     - Misleads every clocked figure.
+     - The merge reads Magic's extraction with distributed junctions and fails unless each net
+       pair's wiring capacitance equals Magic's own extraction's, each net's junctions per
+       body equal the finger netlist's, no m is written, and every transistor pairs with a
+       schematic device of its model, length, width and nf. It fails on any line that it
+       cannot read.
+     - The merge step's printed check in every ``make layout``, and its tests
+       (tests/test_merge_fingers.py).
+   * - R19
+     - The merge moves the step at ss_cold by about 0.06 ns, and the offset sigma has about
+       0.2 mV of sampling error, so a stretch row near its limit or a seed-for-seed offset
+       comparison cannot be judged on one netlist.
+     - Misleads a stretch row.
+     - settling_fast counts as met only where both netlists meet it. The offset is compared
+       with mismatch off, where the two agree to 0.1 uV, and the 30-seed sigmas are recorded
+       side by side.
+     - The comparison of 2026-12-26, 07:46 UTC.
+   * - R20
+     - The bench time flow reads wall times from file times, which under load are up to twice
+       the CPU time and leave out faults, DRC, LVS and the fresh ``make``.
+     - Misleads the budget.
+     - CI measures user and system time of each ``signoff run`` and of the fresh ``make``,
+       children included, and prints their sum against 7000 core-seconds.
+     - The CI log's CPU lines: @@CPU@@.
+   * - R21
+     - ``taskset`` keeps a run on two cores but keeps other work off nothing, so a proof run
+       beside other work reads slower.
+     - Misleads the two-core proof.
+     - The two-core run was made with nothing else running on the machine, and records its
+       CPU beside twice its wall time.
+     - @@TWOCORE@@.
+   * - R22
+     - A stage that never starts reports the run's length. A start-up deck cut to its limit or
+       shorter would pass it.
+     - Makes a row impossible to fail.
+     - The start-up deck was cut from 10 to 5.6 us, its 5 us limit and six reads past it, like
+       the wake-up deck (5.5 us after the fall of pd). No deck is shorter than that.
+     - startup at ss_cold, 2.6976 us on both netlists, the same as on the 10 us deck, and
+       startup_gate_polarity caught by wake_up.
+   * - R23
+     - The core labels inp, inn, outp and outn on metal3 inside it, so the three top-plate
+       gates cannot sit beside the amplifier inputs from outside the core.
+     - Blocks the stage's drawing as planned.
+     - Planned: the top-plate gates move into the core, which gains vcm, p1et and p1eb, and
+       outp and outn come to its edge.
+     - Planned, no run yet: the core's lvs with the gates, and the summing nodes' wiring.
+   * - R24
+     - With the stage drawn, startup_gate_polarity patches only bias.sch, the model bench names
+       the core and its sampling deck takes the switches from their sheets, so a fault and the
+       model rows would stop reaching what is simulated.
+     - Blocks a fault and the model rows on the drawn stage.
+     - Planned: a planted slip patches the sheet and the layout script alike, and the model
+       bench reads the stage's extraction.
+     - Planned, no run yet: the faults and model rows on the drawn stage.
+   * - R25
+     - The kit's model puts a head resistance in every res_high_po device, so a long resistor
+       drawn as series pieces simulates several per cent high, and neither LVS nor a check of
+       summed w and l sees it.
+     - Misleads every figure on the drawn stage.
+     - Each long bias resistor is written as the equal straight pieces that will be drawn (Rn 5,
+       Rp 10, Rcn and Rcp 4, Rrn and Rrp 4, each near 25 um), and the piece length is solved
+       from the head and body terms. iref moved by under 0.001% at every corner. The stage's
+       layout script will compare drawn and netlist w and l piece by piece.
+     - bias_check at three corners and every row at its tightest corner (2026-12-26), then the
+       sign-off run.

@@ -123,8 +123,27 @@ With the bootstrapped sampling switches (CI run of 2026-12-26, 01:08 UTC) the ga
 ff_hot the output common mode is 0.9088 V on the gain bench against 0.9175 V on the stage bench
 (8.7 mV) and the top-plate common mode 0.9037 against 0.9130 V (9.2 mV). At tt the output common
 mode is 3.9 mV apart and the top plates 2.4 mV, and at ss_cold every node agrees within 2 mV. cmc
-and the booster outputs agree within 2.4 mV at every corner. The clocked stage sits higher, and
-the cause was not traced.
+and the booster outputs agree within 2.4 mV at every corner. The clocked stage sits higher.
+
+Four runs of the stage bench at ff_hot traced the gap as far as follows (``signoff sim`` on
+2026-12-26, core merged unless named). A copy of the deck that runs 59 periods instead of 19 and
+prints the output common mode at the end of every P2 showed that the bench's reading is settled:
+the common mode follows the staircase's level by a few mV and, with the last level held, settles
+at 0.9194 V against the bench's 0.9179 V. The same long deck on the netlists with transmission
+gates (before the bootstrapped switches, core extracted finger by finger) settled at 0.9092 V,
+within 0.5 mV of its gain bench (0.9088 V), while its top plates stayed 6.4 mV apart. Four
+dummy transmission gates of the old sampling size on p1t and p1b, which give the clock buffer
+its old load back, raised the output common mode by 6.5 mV instead of lowering it, so the lighter
+clock load is not the cause either. With the clock buffer's kick mended (Clock kick and the
+switch's wells), the gap at ff_hot fell to 9.1 mV at the output and 10.0 mV at the top plates
+(stage 0.9135 and 0.9116 V, gain 0.9044 and 0.9015 V, with the amplifier's currents a tenth
+higher), while cmc agrees within 0.3 mV (0.7723 against 0.7725 V). At the same cmc the clocked
+amplifier's output common mode sits 9 mV higher. Its input common mode is set by the charge on
+the top plates, which the linear bench's twins put at the midpoint of output and vcm, and the
+switched-capacitor CMFB's own charge error adds to it. Which of the sampling switch's charges
+moves the clocked stage's balance was not found, so the linear benches are not mended and the
+row stays in signoff/pending with these figures. The difference is common mode and moves no
+differential figure.
 
 Stack headroom
 --------------
@@ -343,6 +362,114 @@ The schematic figures are from ``signoff sim signoff/decabo.toml step --schemati
 corners (2026-12-25, 14:42 UTC) and the extracted ones from the sign-off run above. The extracted wiring costs
 1.5 ns at ss_cold, most of it the load on the folding nodes.
 
+Extraction with merged fingers
+------------------------------
+
+Magic writes every finger of a drawn device as a transistor of its own, so the core's 49
+transistors reach ngspice as 334, 36 of them shorted dummies, and the clocked benches ran two to
+three times longer than on the schematic. ``make layout`` therefore extracts the core flat with
+Magic twice (flow/extract_core.tcl), once with each net's junction area spread over the devices
+that touch it and once as Magic lumps it, and flow/merge_fingers.tcl writes
+build/layout/core_merged.spice from the first. Each device's parallel fingers become one
+transistor with summed W, nf the finger count, and its junction areas and perimeters summed on
+each terminal. m is never written, because copies made with m share one mismatch draw. The
+shorted dummies go, and their junctions, which sit between a supply and itself, move onto a
+device on the same net and body. Every wiring capacitor is kept as extracted, and the inner nets
+take the schematic's names (xota_tail, gn1), as in signoff's own extraction. Both configurations
+give this netlist to signoff as the core's extraction, which signoff matches against the
+schematic and checks for at least half of Magic's capacitance.
+
+The merge checks its own output and stops ``make layout`` otherwise: each net pair's wiring
+capacitance must equal Magic's own extraction's, each net's junction areas and perimeters per
+body must equal those of the finger netlist, no m may appear, and every transistor must pair with
+a schematic device of the same model and length, a width within 1% and the same nf. Its output
+on the final core reads "298 fingers became 49 devices (36 shorted dummies and 20 dummy
+capacitors dropped), 365 capacitors of 365 net pairs kept". The pairing of inner nets was checked
+once against signoff's extraction of the same layout: the summed width on every gate, body and
+diffusion pair of the 49 devices is the same under both sets of names. The layout fault builds
+the GDS alone (``make gds``), because the merge refuses a layout that does not pair with the
+schematic (Design failures).
+
+Each clocked bench was run once on both netlists, at its tightest corner, on the final circuit
+(``signoff sim`` of 2026-12-26, 07:46 to 08:04 UTC, three benches at a time on the quiet
+machine). Fingers means signoff's own extraction of the same GDS, run from a copy of
+decabo.toml without the ``extracted`` key. CPU is user plus system time of each ``signoff sim``;
+the step and sine runs at ss_cold include the 105 C and 1.71 V runs that the corner's rows add.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - Figure
+     - Fingers
+     - Merged
+     - CPU, fingers (s)
+     - CPU, merged (s)
+   * - step, ss_cold
+     - settle_ns (settling_hot at 105 C)
+     - 18.615 (15.454)
+     - 18.562 (15.429)
+     - 248
+     - 103
+   * - sine, ss_cold
+     - sfdr_db
+     - 111.27
+     - 111.19
+     - 1079
+     - 446
+   * - sine_nyquist, ss_cold
+     - sfdr_db
+     - 79.245
+     - 79.194
+     - 584
+     - 225
+   * - startup, ss_cold
+     - time_us
+     - 2.6976
+     - 2.6976
+     - 212
+     - 88
+   * - stage, tt
+     - power_mw, max_err_pct
+     - 5.3213, 0.00200
+     - 5.3213, 0.00202
+     - 152
+     - 62
+   * - wake_up, ff_hot
+     - time_us
+     - 0.8975
+     - 0.8975
+     - 199
+     - 91
+   * - pd_current, ff_hot
+     - pd_current_ua
+     - 16.252
+     - 16.254
+     - 11
+     - 7
+   * - offset, tt, mismatch off
+     - vos_mv
+     - -0.0138
+     - -0.0138
+     - 35
+     - 18
+   * - offset, tt, 30 seeds
+     - sigma of vos_mv
+     - 1.589
+     - 1.655
+     - 1302
+     - 525
+
+No figure moves by a tenth of its margin. The largest moves are 0.053 ns of settling at ss_cold,
+against 1.44 ns of margin to the stretch row's 20 ns, and 0.08 dB of SFDR. settling_fast is met
+on both netlists after the last circuit change (18.615 and 18.562 ns). With mismatch off the
+two offsets agree within 0.1 uV at the input (differential output -27.5 against -27.6 uV).
+With mismatch on, each finger drew its own mismatch in signoff's extraction, while a merged device
+draws one at its whole area, as the schematic does, so the two sigmas sample different
+populations and are recorded without judging one by the other. The merged runs took 39 to 46% of
+the finger runs' CPU, and the two short ones (pd_current and the offset with mismatch off), whose
+time is mostly set-up, 52 to 67%.
+
 Mismatch on the drawn core
 --------------------------
 
@@ -513,6 +640,51 @@ by ``signoff sim`` on 2026-12-25 before and after the change.
      - 2.7463
      - -0.02%
 
+Six of the resistors (103 to 259 um) will be drawn folded, as equal straight pieces in series,
+and every piece carries the model's head. Split at their old lengths they would simulate 3.3 to
+4.2% high, which LVS and a check of summed w and l would both miss. Each of them is therefore
+written in bias.sch as the pieces that will be drawn, each its own device, and the piece length
+is solved again: an extra piece costs 1.207 um of body at tt (two heads of 221.0 ohm less the
+0.247 um of body that each piece adds), so L = (L_single - (n - 1) x 1.207 um) / n. The head has
+no temperature coefficient, so the match at ss_cold and ff_hot is within 0.09%. Rb stays one
+device. The head is the combined model's (221.0 ohm at tt, 246.9 at ss_cold, 194.7 at ff_hot),
+which the benches load. The kit's separate reference model gives 254.77 ohm, and the design
+review's estimate of the error came from it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Resistor
+     - Pieces x L (um)
+     - Single L (um)
+     - Error at tt, ss_cold, ff_hot
+   * - Rn
+     - 5 x 24.82
+     - 128.93
+     - -0.003, +0.050, -0.062%
+   * - Rp
+     - 10 x 24.82
+     - 259.11
+     - -0.019, +0.040, -0.087%
+   * - Rcn, Rcp
+     - 4 x 25.92
+     - 107.28
+     - +0.018, +0.066, -0.035%
+   * - Rrn, Rrp
+     - 4 x 24.84
+     - 102.98
+     - 0.000, +0.049, -0.056%
+
+bias_check (``signoff sim`` on 2026-12-26, before and after, the rest of the stage unchanged)
+gave iref 10.33103 against 10.33103 uA at tt, 7.50138 against 7.50139 uA at ss_cold and 14.73698
+against 14.73705 uA at ff_hot. No bias line moved by more than 0.22 mV (vrefn at ff_hot), and
+the bias supply current stayed at 131.76, 95.75 and 187.85 uA. The rows that the bias sets were
+rerun at their tightest corners with the pieces: gain at ff_hot (94.680 dB, 81.282 at 1.71 V),
+loops at ss_cold and ff_hot (no margin moved by more than 0.07 degrees), noise at tt (69.19 dB),
+startup at ss_cold (2.6976 us), wake_up and pd_current at ff_hot (0.8975 us, 16.247 uA), stage at
+tt (4.9542 mW, 0.00302%) and step at ss_cold (20.207 ns), each equal to the unchanged netlist's
+within its last digit or 0.005 ns.
+
 Power-down
 ----------
 
@@ -546,7 +718,10 @@ within 1 uV of its level after a supply ramp.
 The planted fault startup_gate_polarity moves the gate of MS6 to pdb. ``signoff sim`` of the
 wake_up bench with it applied gave 5.50 us, the whole run after the fall of pd, at tt and
 ss_cold, where the output ended at 0.256 and 0.218 V against 0.8 V. At ff_hot it gave 2.40 us,
-because leakage starts the generator late. The row fails at two corners.
+because leakage starts the generator late. The row fails at two corners. On the redrawn bias
+sheet with its resistors in pieces, the same patch gave 5.4999 us at tt with the output at 0.121 V
+(2026-12-26). With the fault, the power-down current at tt rises from 0.026 to 0.63 uA, under its
+1 uA row, so the fault stays on wake_up, the shortest deck that shows it.
 
 Sampling switches
 -----------------
@@ -683,6 +858,99 @@ lighter load lets the Miller kick of its last stage carry p1t 0.10 V above vdd a
 (overshoot_mv, 113 at tt, 149 at ss_cold, 101 at ff_hot). A trial with the last two stages at a
 quarter of their width brought it only to 85 mV.
 
+Clock kick and the switch's wells
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The 1.946 V above was M6's gate-to-source at every P1 start, with p1t at 1.889 V and cb 58 mV
+below vss. cb floats between M3 turning off and M2 conducting, and C1 hands g the charge that
+lifts it. The clock itself peaked higher, at 1.99 V, as it fell at the end of P1. The
+pre-driver's node rises in about 20 ps and pushes M7's gate charge into p1t, and M7 holds it only
+to 0.1 V above vdd through its own resistance while M8 has not yet turned on. No boosted node
+moves until p1t has fallen, so none couples onto it. Slower pre-drivers, an lvt M8 or 50 to 100
+fF more on the output left 60 to 88 mV. Two changes mend it. M8 of the clock buffer has its own
+gate driver (M11, M12 from the buffered input), and M5 went from 60/12 to 20/4, so M8 conducts
+before M7's gate rises. M2 of the switch has its body on cb, in M6's p-well, so it conducts
+sooner at P1 start and its gate-to-bulk falls from 2.74 to 1.69 V. The same kind of kick remains
+on p1b at the start of P1 (1.944 V at ff_hot). Its own driver on M10 took it to 1.925 V but made
+outb fall a stage early and the rising-edge skew at ss_cold grew from 0.018 to 0.054 ns, so it
+was not kept.
+
+The switch bench now averages the on-resistance over 10 to 45 ns of P1 and prints the peak of
+every clock and boosted node. Runs of ``signoff sim`` on 2026-12-26 at 07:18 UTC, every cell on
+its schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Printed as
+     - tt
+     - ss_cold
+     - ff_hot
+   * - on-resistance, worst of 0.7 to 1.1 V, averaged (ohm)
+     - ron_max_ohm
+     - 24.75
+     - 22.89
+     - 26.89
+   * - on-resistance change over 0.7 to 1.1 V (ohm)
+     - ron_change_ohm
+     - 0.71
+     - 0.65
+     - 0.94
+   * - worst on-resistance in the first P1 after power-down (ohm)
+     - ron_resume_max_ohm
+     - 24.75
+     - 22.89
+     - 26.89
+   * - peak and low of p1t (V)
+     - p1t_peak_v, p1t_low_v
+     - 1.846, -0.094
+     - 1.764, -0.111
+     - 1.927, -0.051
+   * - peak and low of p1b (V)
+     - p1b_peak_v, p1b_low_v
+     - 1.869, -0.091
+     - 1.815, -0.123
+     - 1.944, -0.033
+   * - peak of g and ct (V)
+     - g_peak_v, ct_peak_v
+     - 2.728, 2.730
+     - 2.676, 2.678
+     - 2.744, 2.744
+   * - peak of x and mid (V)
+     - x_peak_v, mid_peak_v
+     - 1.843, 1.772
+     - 1.758, 1.707
+     - 1.925, 1.848
+   * - peak and low of cb (V)
+     - cb_peak_v, cb_low_v
+     - 1.105, -0.188
+     - 1.105, -0.271
+     - 1.106, -0.079
+   * - largest terminal difference, M1's gate-to-bulk aside (V)
+     - max_stress_v
+     - 1.869
+     - 1.891
+     - 1.944
+   * - gate to bulk and to channel of M1 (V)
+     - m1_gate_bulk_v, m1_gate_channel_v
+     - 2.728, 1.627
+     - 2.676, 1.576
+     - 2.744, 1.644
+
+With averaging, the first P1 after power-down reads as the steady one within 0.01 ohm, where the
+one-instant reading differed by up to 1.3 ohm. The worst pair of each device at ff_hot, from the
+same decks with their waveforms written: M1 gate to channel 1.644 V, M2 gate to cb 1.694 V, M3
+and M9 clkb to vss 1.944 V, M4 ct to g 1.932 V, M5 and M7 g to x 1.937 V, M6 clk to cb 1.941 V,
+M8 g to vdd 1.918 V, C1 1.892 V. At ss_cold the worst is M7's x to vdd, 1.891 V, as x dips
+to -0.18 V after P1. The clock buffer bench gave out_high 1.918 V at ff_hot (1.990 before), with
+the edges unchanged (0.038 and 0.035 ns) and the skew at most 0.031 ns. In the stage the
+change moved the step at ss_cold from 20.207 to 20.193 ns and the tt error from 0.00302 to
+0.00188%, and left SFDR within 0.1 dB.
+
+The wells are unchanged in number: M6 and M2 share a p-well over deep n-well with its body on
+cb, M8 has its own on mid, and M4 and M5 share an n-well on ct. The sheet names each.
+
 Stage figures with the bootstrapped switch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -727,10 +995,11 @@ rerun.
 SFDR against input frequency
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make sfdr-sweep`` ran the sine bench's stimulus at 3, 7, 15, 23 and 31 cycles in 64 samples at
-the three corners, on 2026-12-26 from 01:40 UTC, on the netlists of the CI run of 01:08 UTC with
-the core extracted. Figures in dB and dBc, from build/sfdr_sweep/sweep.csv. The 7-cycle and
-31-cycle points equal that CI run's sine and sine_nyquist figures to the digits shown.
+``make sfdr-sweep`` ran the sine bench at 3, 7, 15, 23 and 31 cycles in 64 samples at the three
+corners, on 2026-12-26 from 08:05 UTC, on the final netlists with the core's merged-finger
+extraction. The sweep now sets the sine deck's cycle count for each run. Figures in dB and dBc,
+from build/sfdr_sweep/sweep.csv. The 7-cycle and 31-cycle points at ss_cold equal the merged runs
+of the sine and sine_nyquist benches (Extraction with merged fingers) to the digits shown.
 
 .. list-table::
    :header-rows: 1
@@ -745,31 +1014,75 @@ the core extracted. Figures in dB and dBc, from build/sfdr_sweep/sweep.csv. The 
    * - tt
      - 3, 7, 15, 23, 31
      - 0.47 to 4.84
-     - 108.70, 112.98, 112.47, 110.61, 112.04
-     - -122.96, -122.73, -121.10, -120.36, -124.42
-     - -108.70, -112.98, -112.47, -110.61, -112.04
-     - -125.20, -140.37, -124.66, -121.09, -120.98
+     - 108.07, 112.93, 112.24, 109.86, 112.91
+     - -120.25, -120.48, -119.03, -118.69, -125.93
+     - -108.07, -112.93, -112.24, -109.86, -112.91
+     - -124.06, -135.48, -124.09, -121.22, -121.02
    * - ss_cold
      - 3, 7, 15, 23, 31
      - 0.47 to 4.84
-     - 114.34, 111.03, 102.24, 83.19, 79.85
-     - -125.93, -122.78, -117.27, -114.50, -119.01
-     - -114.34, -111.03, -104.64, -83.19, -79.85
-     - -123.10, -127.98, -102.24, -92.82, -87.91
+     - 114.26, 111.19, 102.10, 82.73, 79.19
+     - -123.77, -120.37, -115.49, -111.66, -114.00
+     - -114.26, -111.19, -103.14, -82.73, -79.19
+     - -123.18, -126.21, -102.10, -92.85, -87.26
    * - ff_hot
      - 3, 7, 15, 23, 31
      - 0.47 to 4.84
-     - 106.06, 109.60, 109.20, 106.89, 110.67
-     - -119.96, -118.40, -118.48, -117.98, -121.03
-     - -106.06, -109.60, -109.20, -106.89, -110.67
-     - -121.86, -120.05, -121.33, -121.09, -119.47
+     - 105.83, 109.87, 109.19, 106.32, 112.45
+     - -117.61, -116.40, -116.25, -116.07, -120.49
+     - -105.83, -109.87, -109.19, -106.32, -112.45
+     - -123.10, -120.22, -122.31, -121.88, -119.73
 
-At tt and ff_hot the SFDR stays between 106 and 113 dB at every frequency, near the 118.8 dB
-floor of the spectrum benches. At ss_cold h3 grows with frequency from 15 cycles on, about 25 dB
-from 15 to 31 cycles, and leaves 7.8 dB over the 72 dB row at 31 cycles. Its source was not
-traced, and the held-input run at 31 cycles was made with the transmission gates only. An earlier
-sweep (00:41 UTC), whose operating points at ss_cold came from ngspice's transient fallback, gave
-79.04 dB at 31 cycles there.
+At tt and ff_hot the SFDR stays between 105 and 113 dB at every frequency, near the 118.8 dB
+floor of the spectrum benches. At ss_cold h3 grows with frequency from 15 cycles on, about 24 dB
+from 15 to 31 cycles, and leaves 7.2 dB over the 72 dB row at 31 cycles. The sweep of 01:40 UTC
+on the earlier netlists (finger-by-finger core, the clock buffer before its change, the amplifier
+a tenth smaller) gave 79.85 dB at 31 cycles there, and its table is replaced by this one.
+
+Third harmonic near Nyquist at ss_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the input held from 60 ns into each period, 31 cycles give 109.5 dB at ss_cold, so the h3
+growth comes from tracking, not settling. One sine_nyquist run at ss_cold was made for each part
+of the sampling network, each on a scratch copy of the stage or deck that was not kept
+(2026-12-26, 06:31 to 07:03 UTC, core extracted finger by finger, on the netlists before the
+clock buffer change). Figures in dB, SFDR and h3 below the carrier.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - SFDR
+     - h3
+   * - unchanged
+     - 79.85
+     - -79.85
+   * - switch M1's body on the input, so no body effect
+     - 79.90
+     - -79.90
+   * - M1's and M2's bodies on the input
+     - 80.18
+     - -80.18
+   * - junction areas zero on the bottom-plate side (M1's source, the P2 gates' plate terminal)
+     - 80.04
+     - -80.04
+   * - junction areas of the switch zero on a, cb and x
+     - 79.85
+     - -79.85
+   * - junction areas of the top-plate gates zero
+     - 79.93
+     - -79.93
+   * - top-plate gates four times wider (40/80 um in 8 fingers, against 10/20 um in 2)
+     - 108.18
+     - -108.18
+
+The on-resistance of the P1E gates on the summing nodes sets the growth. Neither the switch's
+body effect nor any junction on the bottom or top plates does, so no change to the sampling
+switch removes it, and the switch stays as it is. Whether the gates act through the top-plate
+voltage at the P1E edge or through the amplifier's open-loop swing in P1 was not separated.
+Wider top-plate gates add capacitance and charge at the summing nodes, which costs settling and
+offset, so their size is left to the drawing of the whole stage, where they move into the core
+(design review R23). The row sfdr_nyquist holds with 7.2 dB of margin as the gates are.
 
 Model with the bootstrapped switch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1001,6 +1314,65 @@ leaves 0.7 mW of margin.
 The combination of ss transistors, low passives, 1.71 V and 105 C is reached by ``make
 crossings`` through the row settling_hot. Settling there takes 22.9 ns, against 24.5 ns before
 the round (see the design failures for the wider cascodes tried first).
+
+Slew current for settling_fast
+------------------------------
+
+On the drawn core with the bootstrapped switches the stretch row settling_fast still missed, at
+20.207 ns at ss_cold. At the P2 edge the output sits 1.72 V from its target, left by three clock
+edges rather than by drift: the opening of P2 moves it 0.13 V toward zero, the closing of P1
+kicks it 0.30 V outward and the opening of P1E 0.066 V back. The step then slews at 0.143 V/ns
+for about 10 ns, followed by about 10 ns of linear settling with a time constant near 1.8 ns. The
+slew current is the smaller of the tail's and the top sources' (826 uA from the tail while
+slewing at ss_cold), and the top sources carry only 8% more than the tail, so both had to grow
+together. An output reset in P1 was ruled out, because it would halve the 1.6 V step that the
+row names.
+
+The fourth attempt widens the tail, the top sources, the NMOS cascodes and both sink pairs by a
+tenth, with L and nf unchanged. The input pair and the PMOS cascodes stay, because a wider M5
+slows booster_p's recovery. A trial that scaled the finger widths of the old extraction gave
+19.37 ns at 5%, 18.61 ns at 10% and 17.92 ns at 15% (2026-12-26, 06:33 to 06:40 UTC), and 10%
+was kept for margin and to keep dc_gain_low_supply away from its limit. M11 and M12 are 58 um,
+because 57.0 to 57.6 um fail the core's DRC (Design failures). ``make layout`` draws every width
+within 0.042%, the core grows from 219.48 to 226.11 um high, and benches/core_wires.spice took
+the new extraction's wire loads (f1 and f2 284.8 and 278.8 fF, from 271.5 and 265.5).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - W before (um)
+     - W after (um)
+     - Current after, tt (uA)
+   * - Mt tail
+     - 231
+     - 254
+     - 1099
+   * - M3, M4 top sources
+     - 490
+     - 539
+     - 1187
+   * - M7, M8 NMOS cascodes
+     - 130
+     - 143
+     - 638
+   * - M9, M10 fixed sinks
+     - 85.6
+     - 94.2
+     - 403
+   * - M11, M12 common-mode sinks
+     - 52.2
+     - 58
+     - 235
+
+The row is met on both netlists (Extraction with merged fingers): 18.615 ns finger by finger and
+18.562 ns merged at ss_cold, with power at 5.32 mW at tt. The runs on the finger extraction
+(2026-12-26, 06:54 to 07:44 UTC) gave every other row at its tightest corner still met: pm_main
+81.17 degrees at ff_hot, pm_boost_p_cm 60.05 at ff_hot, dc_gain 94.29 dB at ff_hot and 81.00 dB
+at 1.71 V, dynamic range 69.13 dB at tt, sfdr_nyquist 79.23 dB at ss_cold and the offset sigma
+1.43 mV. At ff_hot the PMOS cascodes M5 and M6 remain the only devices past BSIM's vdsat at the
+swing ends, by 28 and 31 mV against 33 and 36 mV before. The sign-off runs give every figure of
+the final netlists.
 
 Model
 -----
@@ -1286,8 +1658,17 @@ connections and every parameter.
      - 10
      - equal
 
-``make schematic-images`` draws doc/img/ota_main.png, booster_n.png and booster_p.png from the
-sheets (doc/schematic_image.py, which needs the cairosvg package). The fault
+The bootstrapped switch and the bias generator were redrawn again later (design review D15),
+the switch around its boost capacitor with the charging devices on one side, the gate path on the
+other and M1 and M2 below, and the bias generator in labelled sections for the constant-gm core,
+the bias lines, the start-up, the power-down devices and the wire loads. Each sheet was netlisted
+by ``make netlists`` before and after its redraw and the lines sorted. The two sorted netlists
+were equal line for line: 23 lines for the switch and 142 lines (89 devices, the resistors in
+their drawn pieces) for the bias generator, on 2026-12-26.
+
+``make schematic-images`` draws doc/img/ota_main.png, booster_n.png, booster_p.png,
+bootswitch.png and bias.png from the sheets (doc/schematic_image.py, which needs the cairosvg
+package; CELL:WIDTH sets a wider picture, as for bias). The fault
 swapped_booster_pair was rebased on the new booster_n sheet, where its two input pins now sit on
 each other's gate wire.
 
@@ -1310,15 +1691,13 @@ Benches and flows
      - supply, reference and 100 ns clocks
    * - benches/sine_input.spice, sine_drive.spice
      - the coherent input at the deck's fin and the run of the sine bench, shared with its
-       floor twin and with sine_nyquist.spice (31 cycles in 64 samples)
+       floor twin and with sine_nyquist.spice (31 cycles in 64 samples). sine.spice sets fin
+       from a cycle count of 7 in 64 samples, which the SFDR sweep sets for each run
    * - benches/sine_held_input.spice
      - the input held at each sample, at the deck's fin, for sine_held.spice and
        sine_held_nyquist.spice, which share the sine bench's run
    * - benches/step_drive.spice
      - sources, clocks and the run of the step bench, shared with its floor twin
-   * - benches/sine_sweep.spice
-     - the sine bench at fin = cycles x 10 MHz / 64, with cycles set by the run, for the SFDR
-       sweep
    * - benches/pd_current.spice, wake_up.spice
      - the stage with pd high and the clocks low, and the stage released from power-down with
        the clocks starting at the fall of pd
@@ -1337,6 +1716,12 @@ Benches and flows
    * - layout/pieces.tcl
      - drawing procedures that the core's block scripts import; each block's own wiring stays
        in its script
+   * - flow/extract_core.tcl
+     - Magic's flat extraction of the drawn core, capacitance only, once with each net's
+       junction area spread over the devices that touch it (build/layout/core_fingers.spice)
+       and once as Magic lumps it (core_magic.spice), run by ``make layout``
+   * - flow/crossings.list
+     - which benches ``make crossings`` runs at which crossings
 
 .. list-table::
    :header-rows: 1
@@ -1349,13 +1734,23 @@ Benches and flows
    * - ``tclsh flow/bench_times.tcl RUNFOLDER``
      - the seconds from each bench run's deck to its last log in a finished signoff run, and the
        sum for each bench
+   * - ``tclsh flow/merge_fingers.tcl FINGERS MAGIC OUT SCHEMATIC...``
+     - merges each device's parallel fingers of the core's finger netlist into one device (summed
+       W, nf the finger count, junction areas and perimeters summed per terminal), drops the
+       shorted dummies and moves their zero-volt junctions onto a device on the same net and
+       body, keeps every wiring capacitor, and names the inner nets as the schematic does. It
+       fails on a line it cannot read, and unless each net pair's wiring capacitance equals
+       Magic's, each net's junctions per body equal the finger netlist's, no m is written, and
+       every transistor pairs with a schematic device of the same model, length, width within
+       1% and nf (``make layout``, which writes build/layout/core_merged.spice)
    * - ``tclsh flow/crossings.tcl [--benches "BENCH..."] [CORNER...]``
-     - the shortest bench of each block at every crossing, and pd_current and wake_up at ss,
-       105 C, 1.71 V and ff, -40 C, 1.89 V (``make crossings``, with CROSSING_BENCHES to run
-       only some benches). A missed row is printed and the flow goes on. A bench that gives no
-       figure stops it.
+     - the benches of flow/crossings.list at their crossings: the shortest bench of each block
+       at every crossing, pd_current and wake_up at ss, 105 C, 1.71 V and ff, -40 C, 1.89 V, and
+       the sine bench at ff, 105 C, 1.71 V (``make crossings``, with CROSSING_BENCHES to run only
+       some benches). A missed row is printed and the flow goes on. A bench that gives no figure
+       stops it.
    * - ``tclsh flow/sfdr_sweep.tcl``
-     - the sine bench's stimulus at 3, 7, 15, 23 and 31 cycles in 64 samples at tt, ss_cold and
+     - the sine bench at 3, 7, 15, 23 and 31 cycles in 64 samples at tt, ss_cold and
        ff_hot, from flow/sfdr_sweep.toml, with a table of SFDR, h2, h3, h5 and SNDR in
        build/sfdr_sweep/sweep.csv (``make sfdr-sweep``)
    * - ``tclsh flow/mismatch.tcl``

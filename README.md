@@ -97,7 +97,7 @@ pictures need cairosvg.
 
 ```
 make                              # netlists, layout, then the stage bench at tt
-make layout                       # the drawn core, build/layout/core.gds
+make layout                       # the drawn core, build/layout/core.gds, and its extraction with merged fingers
 make test                         # what CI runs: measurement and model tests, then signoff run on signoff/*.toml
 make sim BENCH=step CORNER=ss_cold
 make sim BENCH=model CORNER=ss_cold   # block simulations, parameters and the model at one corner
@@ -106,7 +106,7 @@ make crossings                    # shortest bench of each block at the crossing
 make crossings CROSSING_BENCHES="pd_current wake_up"   # some benches only
 make sfdr-sweep                   # SFDR at five input frequencies and three corners, outside CI
 make plots                        # datasheet curves from the last signoff run and the sweep
-make schematic-images             # pictures of ota_main and the boosters
+make schematic-images             # pictures of ota_main, the boosters, the sampling switch and the bias generator
 ```
 
 The flows behind these targets and the benches' shared files are listed in doc/verification.rst
