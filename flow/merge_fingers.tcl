@@ -389,6 +389,7 @@ while {$progress && [llength $open_drawn] > 0} {
             continue
         }
         lassign [lindex $fits 0] candidate order
+        set swapped($index) [expr {$order ne [lindex $schematic $candidate 4]}]
         foreach net $nets image $order {
             dict set names $net $image
             dict set taken $image $net
@@ -464,25 +465,46 @@ if {$device_count != $schematic_count} {
 }
 
 # Write the merged netlist
-set handle [open $out_file w]
-puts $handle "* core, extracted by Magic with each device's fingers merged (flow/merge_fingers.tcl)"
-puts $handle ".subckt core [join $schematic_ports]"
+# Lines are sorted, so the same layout always gives the same netlist, and each transistor keeps
+# the schematic's drain and source.
+set transistor_lines {}
 set index 0
 foreach device $merged {
-    puts $handle [format "X%d %s %s %s %s %s w=%.9g l=%.9g nf=%d ad=%.9g as=%.9g pd=%.9g ps=%.9g" \
-        $index [name [dict get $device d]] [name [dict get $device g]] [name [dict get $device s]] \
+    if {$swapped($index)} {
+        foreach {a b} {d s ad as pd ps} {
+            set kept [dict get $device $a]
+            dict set device $a [dict get $device $b]
+            dict set device $b $kept
+        }
+    }
+    lappend transistor_lines [format "%s %s %s %s %s w=%.9g l=%.9g nf=%d ad=%.9g as=%.9g pd=%.9g ps=%.9g" \
+        [name [dict get $device d]] [name [dict get $device g]] [name [dict get $device s]] \
         [name [dict get $device b]] \
         [dict get $device model] [dict get $device w] [dict get $device l] [dict get $device nf] \
         [dict get $device ad] [dict get $device as] [dict get $device pd] [dict get $device ps]]
     incr index
 }
+set capacitor_lines {}
 foreach words $mim {
-    puts $handle "X$index [name [lindex $words 1]] [name [lindex $words 2]] [join [lrange $words 3 end]]"
-    incr index
+    lappend capacitor_lines "[name [lindex $words 1]] [name [lindex $words 2]] [join [lrange $words 3 end]]"
 }
+set wire_lines {}
 foreach line [dict get $fingers cap_lines] {
     lassign [regexp -all -inline {\S+} $line] element a b value
-    puts $handle "$element [name $a] [name $b] $value"
+    lappend wire_lines "[pair [name $a] [name $b]] $value"
+}
+set handle [open $out_file w]
+puts $handle "* core, extracted by Magic with each device's fingers merged (flow/merge_fingers.tcl)"
+puts $handle ".subckt core [join $schematic_ports]"
+set index 0
+foreach line [concat [lsort $transistor_lines] [lsort $capacitor_lines]] {
+    puts $handle "X$index $line"
+    incr index
+}
+set index 0
+foreach line [lsort $wire_lines] {
+    puts $handle "C$index $line"
+    incr index
 }
 puts $handle ".ends core"
 close $handle
@@ -502,8 +524,12 @@ set named_junctions [dict create]
 dict for {key value} $expected_junctions {
     dict set named_junctions [lmap net $key {name $net}] $value
 }
-if {[dict get $written caps] ne $named_caps} {
-    lappend problems "the written capacitors differ from the extraction's"
+set written_caps [dict get $written caps]
+foreach key [lsort -unique [concat [dict keys $written_caps] [dict keys $named_caps]]] {
+    set expected [dget $named_caps $key 0.0]
+    if {abs([dget $written_caps $key 0.0] - $expected) > 1e-21 + 1e-9 * abs($expected)} {
+        lappend problems "the written capacitance $key differs from the extraction's"
+    }
 }
 if {[llength [dict get $written mos]] != [llength $merged]} {
     lappend problems "[llength [dict get $written mos]] transistors read back, [llength $merged] written"

@@ -55,7 +55,20 @@ def test_ports_capacitors_and_no_multiplier(tmp_path):
     assert not re.search(r"\sm\s*=", text)
     assert text.count("cap_mim_m3_1") == 1
     assert len(re.findall(r"^C\d", text, re.M)) == 3
-    assert "C2 xamp_bias vdd 1e-16" in text
+    assert "C2 vdd xamp_bias 1e-16" in text
+
+
+def test_same_layout_same_netlist(tmp_path):
+    first, out = merge(tmp_path)
+    text = out.read_text()
+    shuffled = tmp_path / "shuffled.spice"
+    lines = (CASES / "fingers.spice").read_text().splitlines()
+    body = [line for line in lines if line.startswith(("X", "C"))]
+    head = [line for line in lines if not line.startswith(("X", "C", ".ends"))]
+    shuffled.write_text("\n".join(head + body[::-1] + [".ends"]) + "\n")
+    second, out = merge(tmp_path, fingers=shuffled)
+    assert first.returncode == 0 and second.returncode == 0, second.stderr
+    assert out.read_text() == text
 
 
 def test_unreadable_line_fails(tmp_path):
