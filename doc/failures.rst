@@ -227,3 +227,10 @@ Settling read 0.56 ns slow outside signoff
     measures at 20.207 ns, because signoff sets ngspice's compatibility mode (ngbehavior=hsa).
     With the same setting the copy reproduced 20.207 ns. Fix: every settling figure comes from
     ``signoff sim`` or ``signoff run``.
+
+Offset seeds on the transient operating point again
+    On the merged-finger core, seeds 10 and 28 of the offset bench ran out of ngspice's 100
+    operating-point iterations in gmin and source stepping and fell back to a transient
+    operating point, which signoff noted. Their offsets came out 26 and 41 uV from a run that
+    converged. Fix: the offset deck allows 500 iterations (itl1), and all 30 seeds converge
+    without the fallback.
