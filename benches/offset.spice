@@ -20,7 +20,7 @@ vinn vinni 0 0.9
 .ic v(xdut.cmc)=0.77 v(voutp)=0.9 v(voutn)=0.9
 
 * On the merged-finger core two seeds ran out of the default 100 operating-point iterations in
-* gmin stepping and fell back to a transient operating point, which moved their offsets by 30 to
+* gmin stepping and fell back to a transient operating point, which moved their offsets by 26 and
 * 40 uV.
 .options reltol=1e-4 itl1=500
 .save v(voutp) v(voutn) v(p2)

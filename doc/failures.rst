@@ -231,6 +231,6 @@ Settling read 0.56 ns slow outside signoff
 Offset seeds on the transient operating point again
     On the merged-finger core, seeds 10 and 28 of the offset bench ran out of ngspice's 100
     operating-point iterations in gmin and source stepping and fell back to a transient
-    operating point, which signoff noted. Their offsets came out 26 and 41 uV from a run that
+    operating point, which signoff noted. Their offsets came out 26 and 40 uV from a run that
     converged. Fix: the offset deck allows 500 iterations (itl1), and all 30 seeds converge
     without the fallback.
