@@ -71,27 +71,27 @@ def test_same_layout_same_netlist(tmp_path):
     assert out.read_text() == text
 
 
+def merge_edited(tmp_path, case, old, new):
+    """Merge with one line of a case file edited; the other file is the case's own"""
+    edited = tmp_path / case
+    edited.write_text((CASES / case).read_text().replace(old, new))
+    return merge(tmp_path, **{case.split(".")[0]: edited})[0]
+
+
 def test_unreadable_line_fails(tmp_path):
-    broken = tmp_path / "fingers.spice"
-    broken.write_text((CASES / "fingers.spice").read_text().replace(
-        "X5 vdd a_1_2# out vdd", "R5 vdd a_1_2# 1k\nX5 vdd a_1_2# out vdd"))
-    result, _ = merge(tmp_path, fingers=broken)
+    result = merge_edited(tmp_path, "fingers.spice", "X5 vdd a_1_2# out vdd",
+                          "R5 vdd a_1_2# 1k\nX5 vdd a_1_2# out vdd")
     assert result.returncode != 0
     assert "cannot read the line 'R5" in result.stderr
 
 
 def test_capacitance_unlike_magic_fails(tmp_path):
-    magic = tmp_path / "magic.spice"
-    magic.write_text((CASES / "magic.spice").read_text().replace("C1 out vss 2.25f", "C1 out vss 2.5f"))
-    result, _ = merge(tmp_path, magic=magic)
+    result = merge_edited(tmp_path, "magic.spice", "C1 out vss 2.25f", "C1 out vss 2.5f")
     assert result.returncode != 0
     assert "wiring capacitance out vss" in result.stderr
 
 
 def test_device_missing_from_schematic_fails(tmp_path):
-    fingers = tmp_path / "fingers.spice"
-    fingers.write_text((CASES / "fingers.spice").read_text().replace(
-        "X2 out in vss vss", "X2 out in vdd vss"))
-    result, _ = merge(tmp_path, fingers=fingers)
+    result = merge_edited(tmp_path, "fingers.spice", "X2 out in vss vss", "X2 out in vdd vss")
     assert result.returncode != 0
     assert "devices written, 2 in the schematic" in result.stderr or "no schematic device" in result.stderr
