@@ -194,10 +194,10 @@ The clock buffers, switches and CMFB are static and draw only leakage while the 
 When pd falls, the start-up branch restarts the generator from zero current, as after a supply
 ramp, and the clocks can start at the same edge.
 
-The figures below come from the CI run of 2026-12-26 that started at 01:08 UTC (Performance),
+The figures below come from the CI run of 2026-12-26 that started at 08:40 UTC (Performance),
 with the core extracted. Wake-up is timed from the fall of pd, with +0.4 V of differential input,
 until every later sample stays within 1.6 mV of the final +0.8 V. At the crossings (ss, 105 C,
-1.71 V and ff, -40 C, 1.89 V) ``make crossings`` gave 0.19 and 0.0055 uA and 1.10 and 0.30 us.
+1.71 V and ff, -40 C, 1.89 V) ``make crossings`` gave 0.19 and 0.0053 uA and 1.10 and 0.40 us.
 
 .. list-table::
    :header-rows: 1
@@ -209,9 +209,9 @@ until every later sample stays within 1.6 mV of the final +0.8 V. At the crossin
      - ff_hot
    * - supply current with pd high (uA)
      - at most 1 at tt, 27 elsewhere
-     - 0.026
-     - 0.0003
-     - 16.2
+     - 0.025
+     - 0.0002
+     - 16.3
    * - wake-up (us)
      - at most 5
      - 0.40
@@ -220,21 +220,23 @@ until every later sample stays within 1.6 mV of the final +0.8 V. At the crossin
 
 At ff_hot about 15.1 uA of the power-down current is the leakage of the clock buffers' off
 pfet_01v8 devices (M3 and M7 of each buffer, 90 um at L = 0.15), about 1 uA that of the four
-bootstrapped switches, and about 0.1 uA that of the bias generator.
+bootstrapped switches, and about 0.1 uA that of the bias generator. That split is from the
+netlists of the CI run of 2026-12-26, 01:08 UTC, before the clock buffer gained its pull-down
+driver; the total moved from 16.2 to 16.3 uA with it.
 
 Performance
 -----------
 
 Figures from ``signoff run signoff/decabo.toml`` as ``make test`` ran it in the CI run of
-2026-12-26 that started at 01:08 UTC, which ended ``SIGNOFF PASS``. Each figure names its source.
-Extracted core means the core extracted from its layout inside a stage whose other cells are on
-their schematics, until the whole stage is drawn. Signoff's own table calls these rows "on the
-schematic" for that reason. Schematic means the linear benches on the schematic with the wire
-loads of the extraction. Model means the real-number model with the parameters that its block
-simulations gave at that corner. Corners: tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C, passives
-high), ff_hot (1.89 V, 105 C, passives low). The model at ff_hot is not in CI. Its figure is from
-``signoff sim signoff/decabo.toml model --corner ff_hot`` on the same netlists (2026-12-26, 01:41
-UTC). The Nyquist, power-down and last three rows are the project's own.
+2026-12-26 that started at 08:40 UTC on two cores, which ended ``SIGNOFF PASS``. Each figure names
+its source. Extracted core means the core extracted from its layout, with each device's fingers
+merged back into one device, inside a stage whose other cells are on their schematics, until the
+whole stage is drawn. Signoff's own table calls these rows "on the schematic" for that reason.
+Schematic means the linear benches on the schematic with the wire loads of the extraction. Model
+means the real-number model with the parameters that its block simulations gave at that corner.
+Corners: tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C, passives high), ff_hot (1.89 V, 105 C,
+passives low). The model at ff_hot is not in CI. Its figure is from ``signoff sim
+signoff/decabo.toml model --corner ff_hot`` on the final circuit (2026-12-26, 08:15UTC). The Nyquist, power-down and last three rows are the project's own.
 
 .. list-table::
    :header-rows: 1
@@ -246,85 +248,85 @@ UTC). The Nyquist, power-down and last three rows are the project's own.
      - ff_hot
    * - settling of a 1.6 V step to 0.05% (ns), extracted core
      - at most 40 (20 stretch)
-     - 13.1
-     - 20.2
-     - 8.9
+     - 12.0
+     - 18.6
+     - 8.2
    * - SFDR, 1.09375 MHz, 1.6 Vpp, 64 samples (dB), extracted core
      - at least 66 (72 stretch)
-     - 113.0
-     - 111.0
-     - 109.6
+     - 112.9
+     - 111.3
+     - 109.9
    * - SFDR, 4.84375 MHz, 1.6 Vpp, 64 samples (dB), extracted core
      - at least 72
-     - 112.0
-     - 79.8
-     - 110.7
+     - 112.9
+     - 79.2
+     - 112.5
    * - lowest DC gain over +-0.8 V (dB), schematic
      - at least 80
-     - 102.4
-     - 104.6
-     - 94.7
+     - 102.1
+     - 104.4
+     - 94.3
    * - phase margin, main loop (deg), schematic
      - at least 60
-     - 83.5
-     - 84.5
-     - 81.9
+     - 82.8
+     - 83.9
+     - 81.2
    * - phase margin, booster_n and booster_p (deg), schematic
      - at least 45
-     - 80.0, 69.9
-     - 79.7, 71.8
-     - 80.0, 68.2
+     - 80.3, 69.8
+     - 80.0, 71.7
+     - 80.4, 68.0
    * - phase margin, output common mode (deg), schematic
      - at least 45
-     - 99.7
-     - 96.8
-     - 105.0
+     - 101.5
+     - 98.3
+     - 107.8
    * - phase margin, booster_n and booster_p common mode (deg), schematic
      - at least 45
-     - 72.5, 61.3
-     - 75.4, 62.0
-     - 70.4, 59.7
+     - 73.1, 61.6
+     - 76.0, 62.2
+     - 71.1, 60.0
    * - start-up from a 1 us supply ramp (us), extracted core
      - at most 5
-     - 1.90
+     - 2.00
      - 2.70
      - 1.80
    * - largest error of the staircase, offset removed (% of 1.6 V), extracted core
      - 0.05 at tt, 0.1 elsewhere
-     - 0.0030
-     - 0.0013
-     - 0.0032
+     - 0.0020
+     - 0.0009
+     - 0.0015
    * - input-referred offset, sigma of 30 seeds (mV), extracted core
      - at most 3
-     - 1.63
+     - 1.13
      -
      -
    * - dynamic range, estimate from .noise plus kT/C (dB), schematic
      - at least 68
-     - 69.2
+     - 69.1
      -
      -
    * - power at 10 MS/s (mW), extracted core
      - at most 6
-     - 4.95
+     - 5.32
      -
      -
    * - SNDR of a 4096-sample sine, 1.6 Vpp, noise on (dB), model
      - at least 62 at ss_cold
-     - 69.29
-     - 70.83
-     - 67.59
+     - 69.23
+     - 70.76
+     - 67.53
    * - model's SFDR against the transistors' on the sine bench's stimulus (dB), model and
        extracted core
      - at most 3 at tt
-     - 0.67
+     - 0.09
      -
      -
    * - supply current in power-down (uA), extracted core
      - at most 1 at tt, 27 elsewhere
-     - 0.026
-     - 0.0003
-     - 16.2
+     - 0.025
+     - 0.0002
+     - 16.3
    * - wake-up from the fall of pd (us), extracted core
      - at most 5
      - 0.40
@@ -334,27 +336,28 @@ UTC). The Nyquist, power-down and last three rows are the project's own.
      - at least 80
      -
      -
-     - 81.3
+     - 81.0
    * - SFDR at 1.71 V, ff, 105 C (dB), extracted core
      - at least 66
      -
      -
-     - 90.0
+     - 90.7
    * - settling at 105 C, ss, 1.71 V (ns), extracted core
      - at most 40
      -
-     - 16.9
+     - 15.4
      -
 
 The dynamic range is an estimate: ngspice has no periodic noise analysis and its devices make no
 noise in a transient, so the figure adds the .noise of the amplify state (1 kHz to 10 GHz,
-2.20e-8 V2 at the output at tt, with the extraction's wire loads) to the kT/C of Cs and Cf
+2.25e-8 V2 at the output at tt, with the extraction's wire loads) to the kT/C of Cs and Cf
 carried to the output (2kT(Cs+Cf)/Cf^2, 1.66e-8 V2). Of the amplifier's part the sinks give 33%,
 the input pair 29%, the top sources 23% and the switches of the amplify state 3%, as the noise
 bench prints them.
 
-The stretch row settling_fast is missed (20.2 ns at ss_cold against 20), and signoff/pending
-lists it. The stretch row sfdr_high is met (109.6 dB against 72).
+Both stretch rows are met: settling_fast at 18.6 ns at ss_cold (against 20), on the merged
+extraction in this run and on the finger-by-finger one in the comparison of doc/verification.rst,
+and sfdr_high at 109.9 dB at ff_hot (against 72).
 
 Curves
 ------
@@ -372,13 +375,13 @@ phases of the step bench at each corner, against the 0.8 mV band and the 40 ns r
 .. image:: img/model_spectrum.png
 
 At tt the transistors and the model agree on the sine bench's stimulus, and h3 sets both, near
--112 dBc. At ss_cold the model's 4096-sample sine with noise on shows the noise floor that sets
+-113 dBc. At ss_cold the model's 4096-sample sine with noise on shows the noise floor that sets
 its SNDR.
 
 .. image:: img/sfdr_sweep.png
 
 The sweep plot shows the SFDR of a 1.6 Vpp output against input frequency up to Nyquist, from
-``make sfdr-sweep`` (2026-12-26, 01:40 UTC, core extracted), against the 72 dB row at Nyquist and
+``make sfdr-sweep`` (2026-12-26, 08:05 UTC, core extracted with merged fingers), against the 72 dB row at Nyquist and
 the 66 dB row at 1.09 MHz. Verification, section SFDR against input frequency, gives its table.
 
 .. image:: img/gain.png
@@ -409,8 +412,10 @@ Each sample goes through these steps:
   45.5 ns amplify phase.
 - Read. The amplifier's integrated output noise from .noise is added.
 
-Noise draws come from a fixed seed (``+seed=N``). The model's parameters at each corner are below,
-from the same runs as the performance table, with the bootstrapped sampling switches.
+Noise draws come from a fixed seed (``+seed=N``). The model's parameters at tt and ss_cold are
+below from the same run as the performance table, and at ff_hot from ``signoff sim
+signoff/decabo.toml model --corner ff_hot`` on the final circuit (2026-12-26, 08:15 UTC, before the
+merged netlist was sorted).
 
 .. list-table::
    :header-rows: 1
@@ -424,17 +429,17 @@ from the same runs as the performance table, with the bootstrapped sampling swit
      - ron_vcm_ohm
      - 24.4
      - 22.6
-     - 26.5
+     - 26.4
    * - Ron change, 0.7 to 1.1 V (ohm)
      - ron_change_ohm
-     - 0.73
      - 0.70
-     - 0.97
+     - 0.63
+     - 0.95
    * - gate capacitance change, 0.7 to 1.1 V (pF)
      - cg_change_pf
+     - 0.009
      - 0.012
-     - 0.016
-     - 0.007
+     - 0.004
    * - top-plate gate, differential half (ohm)
      - r_top_ohm
      - 77.0
@@ -447,49 +452,49 @@ from the same runs as the performance table, with the bootstrapped sampling swit
      - 0.899
    * - largest static bow over +-0.8 V (uV)
      - bow_uv
-     - 61
-     - 30
-     - 84
+     - 44
+     - 23
+     - 59
    * - offset, input-referred (mV)
      - offset_mv
-     - -0.013
-     - -0.003
-     - -0.025
+     - -0.011
+     - -0.002
+     - -0.022
    * - lowest open-loop gain (dB)
      - min_gain_db
-     - 102.4
-     - 104.6
-     - 94.7
+     - 102.1
+     - 104.4
+     - 94.3
    * - beta
      - beta
      - 0.405
-     - 0.414
+     - 0.413
      - 0.395
    * - closed-loop bandwidth (MHz)
      - bandwidth_mhz
-     - 115.8
-     - 95.5
-     - 145.6
+     - 125.5
+     - 103.8
+     - 157.5
    * - GBW, bandwidth over beta (MHz)
      - gbw_mhz
-     - 285.6
-     - 231.0
-     - 368.4
+     - 309.9
+     - 251.2
+     - 399.0
    * - closed-loop time constant (ns)
      - tau_ns
-     - 1.37
-     - 1.67
-     - 1.09
+     - 1.27
+     - 1.53
+     - 1.01
    * - differential slew rate, slower direction (V/us)
      - slew_v_per_us
-     - 199.3
-     - 136.9
-     - 307.8
+     - 230.0
+     - 153.1
+     - 321.4
    * - amplifier output noise (uV2)
      - amp_noise_uv2
-     - 21985
-     - 15746
-     - 33160
+     - 22541
+     - 16132
+     - 34061
    * - kT/C at the output, 2kT(Cs+Cf)/Cf^2 (uV2)
      - ktc_noise_uv2
      - 16141
@@ -497,18 +502,18 @@ from the same runs as the performance table, with the bootstrapped sampling swit
      - 23237
    * - SNDR, 4096 samples, noise on (dB)
      - sndr_db
-     - 69.29
-     - 70.83
-     - 67.59
+     - 69.23
+     - 70.76
+     - 67.53
    * - SFDR, 4096 samples, noise on (dB)
      - sfdr_db
-     - 93.32
-     - 94.86
-     - 91.63
+     - 93.26
+     - 94.81
+     - 91.57
 
-At tt the model's SFDR on the sine bench's stimulus is within 0.67 dB of the transistors' (112.31
-against 112.99 dB), and h3 sets both. With the bootstrapped switches the sampling lag's h3 lies
-near -140 dBc at every corner, so the static error e(vout) sets the model's distortion. With noise
+At tt the model's SFDR on the sine bench's stimulus is within 0.09 dB of the transistors' (112.80
+against 112.89 dB), and h3 sets both. With the bootstrapped switches the sampling lag's h3 lies
+near -150 dBc at every corner, so the static error e(vout) sets the model's distortion. With noise
 on, the largest spur of the 4096-sample sine is noise (SFDR 93.3 dB at tt, against an h3 of
 -106.9 dBc).
 
@@ -568,9 +573,15 @@ Integration notes
   (sample_w, sample_nf). A change there reaches the stage, the model's sampling deck and the
   switch's cell bench together.
 - The boosted nodes of the sampling switches reach 2.74 V. In layout, M4 and M5 of each switch
-  need their n-well on ct, and M6 and M8 their own p-wells over deep n-well (xschem/bootswitch.sch).
-  Every other terminal pair stays within 1.95 V, but the switch's own gate-to-bulk difference
-  reaches 2.74 V while it conducts, when its oxide sees at most 1.64 V from gate to channel.
+  need their n-well on ct, M6 and M2 a p-well of their own over deep n-well on cb, and M8 one on
+  mid (xschem/bootswitch.sch). At every corner every other terminal pair stays within 1.95 V
+  (1.944 V at ff_hot, p1b on M3 and M9), but the switch's own gate-to-bulk difference reaches
+  2.74 V while it conducts, when its oxide sees at most 1.64 V from gate to channel. At ff, -40
+  C, 1.89 V, a crossing outside the corners, p1b peaks at 1.961 V (signoff/pending).
+- The clocked benches simulate the core's extraction with each device's fingers merged back
+  into one device (``make layout``). It gives the figures of Magic's finger-by-finger extraction
+  within 0.06 ns and 0.1 dB in two fifths of the time (doc/verification.rst, Extraction with
+  merged fingers).
 
 Changes from the original technique
 -----------------------------------
@@ -609,4 +620,11 @@ gain"). Carrying it to a 1.8 V supply on SKY130 changed the following.
 - The bias generator takes a power-down input. With pd high it pulls every bias line to the rail
   that turns its devices off and opens the supply of its start-up branch, so a monitor ADC can
   turn the stage off between conversions. Its resistors are res_high_po_1p41, a width that the
-  kit's layout generator draws, so the drawn bias is the simulated one.
+  kit's layout generator draws, and each long one is written as the equal straight pieces that
+  will be drawn, each with the model's head resistance, so the drawn bias is the simulated one.
+- The amplifier's tail, top sources, NMOS cascodes and sinks carry a tenth more current than the
+  margin round gave them (5.32 mW at tt), so the full-scale step settles within the 20 ns stretch
+  aim at ss_cold. The step is slew-bound there, and the top sources must grow with the tail.
+- The clock buffers drive the last pull-down of their true output from a gate driver of its own,
+  so it turns on before the pull-up's gate charge reaches the output. With the light load of the
+  bootstrapped switches the clock otherwise rose 0.1 V above the supply as it fell.

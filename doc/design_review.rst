@@ -276,7 +276,7 @@ the schematic unless the row says otherwise.
        tightest corner. Time-outs come from the merged runs' CPU times with room for six runs
        on two cores, and the model bench runs two block simulations at a time.
      - The comparison of 2026-12-26, 07:46 UTC (doc/verification.rst, Extraction with merged
-       fingers), and @@TWOCORE@@.
+       fingers), and the clean-clone CI run of 2026-12-26 pinned to two cores (08:40 UTC): green in 2185 s with 4313 s of CPU, both configurations SIGNOFF PASS.
    * - D11
      - The switches' clock p1t peaked above the supply at ff_hot. The peak was 1.99 V as p1t
        fell at the end of P1, where the pre-driver pushed M7's gate charge into the output
@@ -311,8 +311,8 @@ the schematic unless the row says otherwise.
      - The linear benches' output and top-plate common modes at ff_hot were 8.7 and 9.2 mV
        from the clocked stage's, against 5.
      - Misleads the linear benches at ff_hot.
-     - @@D14FIX@@
-     - @@D14RUN@@
+     - Traced in part and not mended. The stage bench reads a settled common mode, the clock buffer's lighter load is not the cause, and with the transmission gates the settled output common mode matched within 0.5 mV. At equal cmc the clocked amplifier sits 9 mV higher, following the charge on its top plates and the CMFB's own charge error, which the linear benches' DC paths cannot carry. The cause as far as traced stands in the pending row.
+     - stage and gain at ff_hot on the final netlists (2026-12-26, 08:05 UTC): 9.1 and 10.0 mV apart, cmc within 0.3 mV; a 59-period stage run on this and on the transmission-gate netlists (doc/verification.rst)
    * - D15
      - The switch sheet was a row of ten devices under long wires and the bias sheet one strip of
        about fifty devices. Neither read as a circuit.
@@ -359,14 +359,14 @@ the schematic unless the row says otherwise.
      - Misleads the budget.
      - CI measures user and system time of each ``signoff run`` and of the fresh ``make``,
        children included, and prints their sum against 7000 core-seconds.
-     - The CI log's CPU lines: @@CPU@@.
+     - The CI log's CPU lines: 4313 s in the two-core run of 2026-12-26, 08:40 UTC, and 4697 s in the eight-core run of 08:15 UTC, against 7000.
    * - R21
      - ``taskset`` keeps a run on two cores but keeps other work off nothing, so a proof run
        beside other work reads slower.
      - Misleads the two-core proof.
      - The two-core run was made with nothing else running on the machine, and records its
        CPU beside twice its wall time.
-     - @@TWOCORE@@.
+     - the clean-clone CI run of 2026-12-26 pinned to two cores (08:40 UTC): green in 2185 s with 4313 s of CPU, both configurations SIGNOFF PASS.
    * - R22
      - A stage that never starts reports the run's length. A start-up deck cut to its limit or
        shorter would pass it.

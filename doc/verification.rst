@@ -3,60 +3,81 @@ Verification
 
 This page records what was run beyond the rows that ``signoff run`` judges, and what those runs
 showed. Each section names the run that made it and says whether the core ran on its schematic or
-extracted from the drawn layout. The clocked benches (stage, step, sine, offset, start-up) run the
-extracted core, and the linear benches run the schematic with the wire loads of
-benches/core_wires.spice.
+extracted from the drawn layout. The clocked benches (stage, step, sine, offset, start-up,
+power-down) run the core's extraction with each device's fingers merged (Extraction with merged
+fingers), and the linear benches run the schematic with the wire loads of
+benches/core_wires.spice. Sections of earlier rounds name the netlists they ran.
 
 Sign-off run
 ------------
 
 ``signoff run signoff/decabo.toml`` as ``make test`` ran it in the CI run of 2026-12-26 that
-started at 01:08 UTC, on a clean clone with an empty HOME, ended ``SIGNOFF PASS``: all 24 rows met
-at their corners, the two model rows, the Nyquist row and the three power-down rows included, and
-the three planted faults caught. The clocked benches ran the extracted core inside a stage whose
-other cells are on their schematics. No bench's operating point needed ngspice's transient
-fallback. The stretch row settling_fast is missed (20.207 ns at ss_cold, against 20) and
-sfdr_high is met (109.6 dB at ff_hot, against 72). ``signoff run signoff/core.toml`` ended
-``SIGNOFF PASS`` beside it. The datasheet gives the figures.
+started at 08:40 UTC, on a clean clone of 13e832d with an empty HOME, pinned to two cores
+(``taskset -c 0,1``), ended ``SIGNOFF PASS``: all 24 rows met at their corners, the two model
+rows, the Nyquist row and the three power-down rows included, and the three planted faults
+caught. The clocked benches ran the merged-finger extraction of the core inside a stage whose
+other cells are on their schematics. No bench's operating point needed ngspice's transient fallback. The stretch rows are both met: settling_fast
+at 18.563 ns at ss_cold (against 20) and sfdr_high at 109.86 dB at ff_hot (against 72).
+``signoff run signoff/core.toml`` ended ``SIGNOFF PASS`` beside it, with its layout fault caught
+by LVS. The datasheet gives the figures.
 
-The run before it (2026-12-25, 23:57 UTC) also ended ``SIGNOFF PASS``, but its operating points at
-ss_cold came from the transient fallback in six benches (Design failures, operating point lost at
-ss_cold), and its stage bench counted a third warm-up sample at ss_cold, which gave 0.0881% there.
-Its settling at ss_cold was 19.662 ns.
+The same CI on eight cores, from a clean clone of e4ba936 at 08:15 UTC, also ended
+``SIGNOFF PASS`` for both configurations. Its netlist differed only in the order of the merged
+core's lines (the merge did not sort them yet) and the offset deck's iteration limit. Its
+figures differ from the two-core run's by at most 1 ps of settling, 0.13 dB of SFDR (sine_nyquist
+at ff_hot, near 112.5 dB) and 0.04 dB of model agreement, from the order in which ngspice solves
+the same elements. The offset sigma was 1.66 mV there against 1.13 mV here, because each seed
+draws its devices' mismatch in the netlist's device order, so reordering the lines gave the 30
+seeds new samples. With a fixed order the figure repeats run to run.
 
 CI time
 ~~~~~~~
 
-CI's wall time is its critical path: the configurations run side by side from the Makefile, and
-within decabo.toml the spec checks come before the faults. The README's first command runs in a
-fresh clone beside the test command. Times of the CI run of 01:08 UTC on 8 cores:
+CI runs its configurations side by side from the Makefile, signoff runs as many benches at once
+as it has cores, and the README's first command runs in a fresh clone beside the test command.
+The budget is CPU: user and system time of each ``signoff run`` and of the fresh ``make``, every
+simulation that each waited for included, which CI prints with their sum.
 
 .. list-table::
    :header-rows: 1
 
    * - Part
-     - Wall time (s)
-   * - packages and tool checks
-     - 3
-   * - ``make test``, of which
-     - 1721
-   * - pytest
-     - 19
-   * - decabo.toml spec checks (core.toml, 224 s, beside them)
-     - 1302
-   * - decabo.toml faults
-     - 396
-   * - ``make`` in a fresh clone, beside ``make test``
-     - 254
-   * - the whole of .ci/run
-     - 1724
+     - Two cores, 08:40 UTC
+     - Eight cores, 08:15 UTC
+   * - ``signoff run signoff/decabo.toml``, CPU (s)
+     - 4070
+     - 4425
+   * - ``signoff run signoff/core.toml``, CPU (s)
+     - 171
+     - 195
+   * - ``make`` in a fresh clone, CPU (s)
+     - 72
+     - 77
+   * - CPU in all (s), against the budget of 7000
+     - 4313
+     - 4697
+   * - ``make test``, wall (s)
+     - 2181
+     - 825
+   * - ``make`` in a fresh clone, wall (s)
+     - 152
+     - 116
+   * - the whole of .ci/run, wall (s)
+     - 2185
+     - 829
 
-The longest runs were the model bench at tt (589 s, with the transistor sine beside its block
-simulations), sine_nyquist (593 to 622 s a corner) and sine (up to 653 s). The bench CPU of the
-spec checks added up to 9657 s, 161 core-minutes. The first CI run of this netlist (23:57 UTC),
-with ``make`` before the test command and the offset bench at reltol 1e-5, took 1929 s. Running
-``make`` beside the test command saved its 149 s, and the offset bench at reltol 1e-4 took its 30
-runs from 1389 to 1042 s of CPU, with the same offset to 0.1 uV at tt.
+On two cores the CPU sum, 4313 s, stands beside twice the wall time, 4370 s, so the two cores were busy for 99% of the run.
+The run was made with nothing else running on the machine. Every bench's time-out holds its
+wall time in that run at least twice over: the longest were the model bench at tt (364 s, with 30 minutes allowed), sine at ss_cold (244 s, 30 minutes), sine_nyquist at tt (229 s, 30 minutes), the wake-up fault at tt (285 s, 12 minutes), the step at tt (133 s, 8 minutes), the core's step at ss_cold (130 s, 8 minutes) and the fresh clone's stage bench (152 s for the whole ``make``, 10 minutes). The eight-core run shared the machine
+with ``make crossings`` on one core.
+
+The power-down main's CI took 2253 s on eight cores and ended red after 5167 s on two (design
+review D10). Its spec checks alone added up to 9657 s of bench time, read from file times. The
+merged-finger core takes each clocked bench to 39 to
+46% of its CPU (Extraction with merged fingers). The start-up deck runs 5.6 us instead of 10, its
+5 us limit and six reads past it, because a stage that never starts reports the run's length.
+The model bench runs its block simulations two at a time, so that it never holds more than three
+of the cores that signoff counts as one.
 
 Operating point against the clocked stage
 -----------------------------------------
@@ -230,11 +251,12 @@ Crossings
 ---------
 
 ``make crossings`` runs the shortest bench of each block once at each crossing of the ranges,
-outside CI, from flow/crossings.toml. Figures from its run of 2026-12-25, started 14:12 UTC, on the
-final sizes with the core extracted for the step, start-up and sine benches, before the boosters'
-input pairs were interdigitated. In every row the
-least phase margin is the common-mode loop of booster_p. The common-mode loop of booster_n has at
-least 71.5 degrees at every crossing (ff, -40 C, 1.89 V).
+outside CI, from flow/crossings.toml and the bench list in flow/crossings.list. Figures from its
+run of 2026-12-26, started 08:10 UTC, on the final netlists with the merged-finger core in the
+step, start-up, power-down and sine benches. In every row the least phase margin is the
+common-mode loop of booster_p. The common-mode loop of booster_n has at least 72.4 degrees at
+every crossing (ff, -40 C, 1.89 V). No row that a bench of the crossings judges is missed (69
+row judgements).
 
 .. list-table::
    :header-rows: 1
@@ -243,54 +265,63 @@ least 71.5 degrees at every crossing (ff, -40 C, 1.89 V).
      - Gain (dB)
      - Least phase margin (deg)
      - tgate Ron, max and change (ohm)
+     - Sampling switch Ron, max and change (ohm)
      - Settling (ns)
      - Start-up (us)
      - Bias reference (uA)
    * - ss, 105 C, 1.71 V
-     - 90.5
-     - 61.3
-     - 69, 37
-     - 20.7
-     - 2.10
-     - 10.45
+     - 90.4
+     - 61.6
+     - 139, 75
+     - 35.1, 1.35
+     - 15.4
+     - 2.20
+     - 10.40
    * - ff, -40 C, 1.89 V
-     - 106.0
-     - 60.5
-     - 28, 16
-     - 14.0
-     - 1.80
-     - 10.48
-   * - ff, 105 C, 1.71 V
-     - 81.3
+     - 105.7
      - 60.8
-     - 47, 26
-     - 16.9
+     - 56, 32
+     - 18.4, 0.36
+     - 9.1
      - 1.90
-     - 14.66
+     - 10.54
+   * - ff, 105 C, 1.71 V
+     - 81.0
+     - 61.2
+     - 94, 52
+     - 29.3, 1.21
+     - 8.9
+     - 2.00
+     - 14.72
    * - ff, passives high, 105 C, 1.89 V
-     - 100.1
-     - 63.1
-     - 29, 13
-     - 20.2
-     - 1.60
-     - 9.91
+     - 99.9
+     - 63.3
+     - 59, 26
+     - 26.3, 0.79
+     - 14.9
+     - 1.70
+     - 9.95
    * - ss, passives low, -40 C, 1.71 V
-     - 100.9
-     - 58.9
-     - 92, 66
-     - 14.8
-     - 2.60
-     - 11.17
+     - 100.5
+     - 59.3
+     - 185, 132
+     - 23.4, 0.75
+     - 10.6
+     - 2.90
+     - 11.13
 
-At ss, passives low, -40 C, 1.71 V, the same step at 105 C (the row settling_hot's case) settles
-in 24.3 ns. The sine bench at ff, 105 C, 1.71 V gives 83.4 dB of SFDR.
+The tgate column is the P2 and top-plate gate of its cell bench. At ss, passives low, -40 C, 1.71
+V the same step at 105 C (the row settling_hot's case) settles in 10.2 ns. The sine bench at ff,
+105 C, 1.71 V gives 90.7 dB of SFDR, as the row sfdr_low_supply reads it.
 
-The clock buffer kept its edges within 0.02 ns of each other and under 0.16 ns at every crossing,
-and the bias generator started in 1.0 to 1.3 us with its start-up branch under 0.05 uA.
+The clock buffer kept its edges at 0.05 ns or faster at every crossing, and the bias generator started
+in 1.0 to 1.3 us. At ff, -40 C, 1.89 V the complement clock p1b peaks at 1.961 V in the switch's
+bench (1.962 V in the clock buffer's), 11 mV over the 1.95 V that every terminal pair is held to,
+through the same kick at the start of P1 that reaches 1.944 V at ff_hot (Clock kick and the
+switch's wells). It is listed in signoff/pending.
 
-``make crossings CROSSING_BENCHES="pd_current wake_up"`` ran the power-down benches at the two
-crossings that bound leakage and speed, on 2026-12-26 from 00:45 UTC, with the bootstrapped
-switches and the core extracted.
+``make crossings`` also ran the power-down benches at the two crossings that bound leakage and
+speed.
 
 .. list-table::
    :header-rows: 1
@@ -299,11 +330,11 @@ switches and the core extracted.
      - Power-down current (uA)
      - Wake-up (us)
    * - ss, 105 C, 1.71 V
-     - 0.191
+     - 0.194
      - 1.10
    * - ff, -40 C, 1.89 V
-     - 0.0055
-     - 0.30
+     - 0.0053
+     - 0.40
 
 Both stay inside the rows pd_current (27 uA) and wake_up (5 us), and the slow crossing at 105 C
 also meets the 1 uA that pd_current_typical asks at tt.
@@ -315,7 +346,7 @@ Two findings came from the first crossing runs.
   44.2 ns. The stretched P2 now ends 2 ns before P1, as a normal one does, and the case stays as
   the row settling_hot.
 - At ff, 105 C, 1.71 V, M5 is 231 mV past BSIM's vdsat at the high swing end (second review case
-  S1). The gain there is 81.3 dB and SFDR 83.4 dB (core extracted). Widening M5
+  S1). The gain there was 81.3 dB and SFDR 83.4 dB (core extracted, 2026-12-25). Widening M5
   by half gained 0.06 dB, and shifting 0.08 V of the top stack from M3 to M5 lost 1.7 dB, so the
   sizes stay. Both figures are kept as the rows dc_gain_low_supply and sfdr_low_supply.
 
@@ -469,6 +500,12 @@ draws one at its whole area, as the schematic does, so the two sigmas sample dif
 populations and are recorded without judging one by the other. The merged runs took 39 to 46% of
 the finger runs' CPU, and the two short ones (pd_current and the offset with mismatch off), whose
 time is mostly set-up, 52 to 67%.
+
+After this comparison the merge began to sort its output and to write each transistor in the
+schematic's drain and source order, so that the same layout always gives the same netlist. The
+elements are the same. The step at ss_cold then gave 18.563 ns (08:33 UTC), and the offset's 30
+seeds, which draw their mismatch in the netlist's device order, gave a sigma of 1.13 mV (Sign-off
+run).
 
 Mismatch on the drawn core
 --------------------------

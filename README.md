@@ -35,57 +35,74 @@ during P2, and drives 1 pF a side into the next stage. It runs from 1.71 to 1.89
 ## Results
 
 Figures from `signoff run signoff/decabo.toml` as `make test` ran it in the CI run of 2026-12-26
-that started at 01:08 UTC on a clean clone. It ended SIGNOFF PASS, with every row met and all three
-planted faults caught, and `signoff run signoff/core.toml` ended SIGNOFF PASS beside it. The
-clocked benches (stage, step, sine, sine_nyquist, offset, start-up, power-down, wake-up) ran the
-core extracted from its drawn layout inside a stage whose other cells (bias, clkbuf, bootswitch,
-tgate, cmfb) are on their schematics, because only the core is drawn so far. Signoff's table
-therefore calls these rows "on the schematic", which is true of the cells around the core. The
-linear benches (gain, loops, noise) ran the schematic with the extraction's wire loads. The model
-rows come from the real-number model, with parameters from block simulations at the same corner.
-Corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C) and ff_hot (1.89 V, 105 C), and
-doc/datasheet.rst gives each corner. The rows below the model's are the project's own.
+that started at 08:40 UTC on a clean clone, pinned to two cores. It ended SIGNOFF PASS, with every
+row met, both stretch rows included, and all three planted faults caught, and `signoff run
+signoff/core.toml` ended SIGNOFF PASS beside it. The clocked benches (stage, step, sine,
+sine_nyquist, offset, start-up, power-down, wake-up) ran the core extracted from its drawn layout,
+with each device's fingers merged back into one device, inside a stage whose other cells (bias,
+clkbuf, bootswitch, tgate, cmfb) are on their schematics, because only the core is drawn so far.
+Signoff's table therefore calls these rows "on the schematic", which is true of the cells around
+the core. The linear benches (gain, loops, noise) ran the schematic with the extraction's wire
+loads. The model rows come from the real-number model, with parameters from block simulations at
+the same corner. Corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C) and ff_hot (1.89 V, 105
+C), and doc/datasheet.rst gives each corner. The rows below the model's are the project's own.
 
 | Row | Limit | Worst | Where | Source |
 | --- | --- | --- | --- | --- |
-| settling, 1.6 V step to 0.05% | at most 40 ns | 20.2 ns | ss_cold | extracted core |
-| settling_fast (stretch) | at most 20 ns | 20.2 ns, missed | ss_cold | extracted core |
-| sfdr, 1.09375 MHz, 64 samples | at least 66 dB | 109.6 dB | ff_hot | extracted core |
-| sfdr_high (stretch) | at least 72 dB | 109.6 dB | ff_hot | extracted core |
-| dc_gain over +-0.8 V | at least 80 dB | 94.7 dB | ff_hot | schematic, extracted wire loads |
-| pm_main | at least 60 deg | 81.9 deg | ff_hot | schematic, extracted wire loads |
-| pm_boost_n, pm_boost_p | at least 45 deg | 79.7, 68.2 deg | ss_cold, ff_hot | schematic, extracted wire loads |
-| pm_cmfb | at least 45 deg | 96.8 deg | ss_cold | schematic, extracted wire loads |
-| pm_boost_n_cm, pm_boost_p_cm | at least 45 deg | 70.4, 59.7 deg | ff_hot | schematic, extracted wire loads |
-| startup | at most 5 us | 2.70 us | ss_cold | extracted core |
-| function_typical | at most 0.05% | 0.0030% | tt | extracted core |
-| function | at most 0.1% | 0.0032% | ff_hot | extracted core |
-| offset, sigma of 30 seeds | at most 3 mV | 1.63 mV | tt | extracted core |
-| dynamic_range | at least 68 dB | 69.2 dB | tt | schematic with extracted wire loads, an estimate from .noise plus kT/C |
-| power | at most 6 mW | 4.95 mW | tt | extracted core |
+| settling, 1.6 V step to 0.05% | at most 40 ns | 18.6 ns | ss_cold | extracted core, fingers merged |
+| settling_fast (stretch) | at most 20 ns | 18.6 ns | ss_cold | extracted core, fingers merged |
+| sfdr, 1.09375 MHz, 64 samples | at least 66 dB | 109.9 dB | ff_hot | extracted core, fingers merged |
+| sfdr_high (stretch) | at least 72 dB | 109.9 dB | ff_hot | extracted core, fingers merged |
+| dc_gain over +-0.8 V | at least 80 dB | 94.3 dB | ff_hot | schematic, extracted wire loads |
+| pm_main | at least 60 deg | 81.2 deg | ff_hot | schematic, extracted wire loads |
+| pm_boost_n | at least 45 deg | 80.0 deg | ss_cold | schematic, extracted wire loads |
+| pm_boost_p | at least 45 deg | 68.0 deg | ff_hot | schematic, extracted wire loads |
+| pm_cmfb | at least 45 deg | 98.3 deg | ss_cold | schematic, extracted wire loads |
+| pm_boost_n_cm | at least 45 deg | 71.1 deg | ff_hot | schematic, extracted wire loads |
+| pm_boost_p_cm | at least 45 deg | 60.0 deg | ff_hot | schematic, extracted wire loads |
+| startup | at most 5 us | 2.70 us | ss_cold | extracted core, fingers merged |
+| function_typical | at most 0.05% | 0.0020% | tt | extracted core, fingers merged |
+| function | at most 0.1% | 0.0020% | tt | extracted core, fingers merged |
+| offset, sigma of 30 seeds | at most 3 mV | 1.13 mV | tt | extracted core, fingers merged |
+| dynamic_range | at least 68 dB | 69.1 dB | tt | schematic with extracted wire loads, an estimate from .noise plus kT/C |
+| power | at most 6 mW | 5.32 mW | tt | extracted core, fingers merged |
 | sndr_model, 4096 samples, noise on | at least 62 dB | 70.8 dB | ss_cold | model |
-| model_agreement, SFDR against the sine bench | at most 3 dB | 0.67 dB | tt | model against the extracted core |
-| sfdr_nyquist, 4.84375 MHz, 64 samples | at least 72 dB | 79.8 dB | ss_cold | extracted core |
-| dc_gain_low_supply | at least 80 dB | 81.3 dB | ff_hot at 1.71 V | schematic, extracted wire loads |
-| sfdr_low_supply | at least 66 dB | 90.0 dB | ff_hot at 1.71 V | extracted core |
-| settling_hot | at most 40 ns | 16.9 ns | ss_cold at 105 C | extracted core |
-| pd_current_typical | at most 1 uA | 0.026 uA | tt | extracted core |
-| pd_current | at most 27 uA | 16.2 uA | ff_hot | extracted core |
-| wake_up, from the fall of pd | at most 5 us | 0.90 us | ff_hot | extracted core |
+| model_agreement, SFDR against the sine bench | at most 3 dB | 0.09 dB | tt | model against the extracted core |
+| sfdr_nyquist, 4.84375 MHz, 64 samples | at least 72 dB | 79.2 dB | ss_cold | extracted core, fingers merged |
+| dc_gain_low_supply | at least 80 dB | 81.0 dB | ff_hot at 1.71 V | schematic, extracted wire loads |
+| sfdr_low_supply | at least 66 dB | 90.7 dB | ff_hot at 1.71 V | extracted core, fingers merged |
+| settling_hot | at most 40 ns | 15.4 ns | ss_cold at 105 C | extracted core, fingers merged |
+| pd_current_typical | at most 1 uA | 0.025 uA | tt | extracted core, fingers merged |
+| pd_current | at most 27 uA | 16.3 uA | ff_hot | extracted core, fingers merged |
+| wake_up, from the fall of pd | at most 5 us | 0.90 us | ff_hot | extracted core, fingers merged |
 
-The whole CI run took 28 min 44 s on 8 cores: `make test` 1721 s, with the spec checks of
-decabo.toml 1302 s and its faults 396 s, and the README's first command (`make`) ran beside it in
-a fresh clone in 254 s. `make sfdr-sweep` records SFDR against input frequency outside CI
+`make` (netlists, layout with the merged extraction, and the stage bench at tt) and `make test`
+take these times in CI:
+
+| Run | Two cores | Eight cores |
+| --- | --- | --- |
+| the whole of .ci/run | 2185 s (36 min) | 829 s (14 min) |
+| `make test` | 2181 s | 825 s |
+| `make` in a fresh clone, beside `make test` | 152 s | 116 s |
+| CPU of every signoff run and the fresh `make` | 4313 s | 4697 s |
+
+The two-core figures are from the CI run of 2026-12-26 that started at 08:40 UTC, pinned to two
+cores (`taskset -c 0,1`) with nothing else running, and the eight-core ones from the CI run of
+08:15 UTC on a clean clone of the commit before the merged netlist was sorted
+(doc/verification.rst, CI time). The fresh `make` used 72 s of CPU in the two-core run.
+
+`make sfdr-sweep` records SFDR against input frequency outside CI
 (doc/verification.rst, SFDR against input frequency).
 
 `signoff run signoff/core.toml` signs off the drawn core alone: DRC in the kit's KLayout deck and
 in Magic's full rules, LVS in netgen, a capacitance-only extraction, the settling row on the step
 bench with the core extracted, and the planted layout slip.
 
-What is not met stands in signoff/pending, which CI prints: the stretch row settling_fast (20.2 ns
-against 20), the common modes of the linear benches at ff_hot (8.7 and 9.2 mV against 5 mV), and
-the model's lag term against the whole sampling network (6.1 dB apart at tt, 1.5 dB at ss_cold,
-against 1 dB), which lies 30 dB under every other term of the model.
+What is not met stands in signoff/pending, which CI prints: the common modes of the linear benches
+at ff_hot (9.1 and 10.0 mV from the clocked stage's, against 5 mV), the model's lag term against
+the whole sampling network (4.7 dB apart at tt, against 1 dB), which lies 40 dB under every other
+term of the model, and the complement clock p1b at 1.961 V at the crossing ff, -40 C, 1.89 V,
+against the 1.95 V that every terminal pair is held to.
 
 ## Use
 
