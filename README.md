@@ -139,7 +139,7 @@ The flows behind these targets and the benches' shared files are listed in doc/v
 | model/ | the real-number SystemVerilog model of the stage and its testbench |
 | benches/ | ngspice decks, one a bench; board.spice and board_linear.spice hold the ADC-side sources and loads; model/ holds the model's own block simulations |
 | meas/ | waveform measurements and the model's parameter fit in Python (spectrum, settling, error fit) |
-| flow/ | Tcl flows behind the make targets and the model bench |
+| flow/ | Tcl flows behind the make targets and the model bench, among them the core's extraction and the merge of its fingers |
 | signoff/ | the sign-off configurations (decabo.toml for the stage, core.toml for the drawn core), the locked limits and the pending list |
 | tests/ | measurement and model tests (pytest), test inputs in tests/cases, planted faults in tests/faults |
 | doc/ | datasheet, design review, verification notes, design failures, and the scripts of its plots and pictures |
