@@ -21,6 +21,13 @@ at 18.563 ns at ss_cold (against 20) and sfdr_high at 109.86 dB at ff_hot (again
 ``signoff run signoff/core.toml`` ended ``SIGNOFF PASS`` beside it, with its layout fault caught
 by LVS. The datasheet gives the figures.
 
+The last CI run, from a clean clone of f2a15bb at 09:24 UTC, again pinned to two cores with nothing
+else running, ended ``SIGNOFF PASS`` for both configurations with every figure equal to the
+08:40 run's (spec/values.csv identical). Its commit differs from 13e832d only in documents, the
+pending list, a comment and the merge tests' helper. It took 2189 s of wall time and 4267 s of CPU
+(decabo.toml 4012 s, core.toml 178 s, the fresh ``make`` 77 s), beside twice the wall time, 4378
+s.
+
 The same CI on eight cores, from a clean clone of e4ba936 at 08:15 UTC, also ended
 ``SIGNOFF PASS`` for both configurations. Its netlist differed only in the order of the merged
 core's lines (the merge did not sort them yet) and the offset deck's iteration limit. Its
@@ -78,6 +85,12 @@ merged-finger core takes each clocked bench to 39 to
 5 us limit and six reads past it, because a stage that never starts reports the run's length.
 The model bench runs its block simulations two at a time, so that it never holds more than three
 of the cores that signoff counts as one.
+
+Each fault runs the shortest deck that shows it. swapped_booster_pair reruns the gain bench (179
+s of wall time on two cores at three corners). startup_gate_polarity reruns wake_up (570 s),
+because with the fault the power-down current at tt rises only to 0.63 uA, under its 1 uA row, so
+no shorter deck catches it. sampling_gate_slip must move a figure of the model, so it reruns the
+model bench at ss_cold (166 s). The layout fault builds the GDS and runs LVS alone (13 s).
 
 Operating point against the clocked stage
 -----------------------------------------

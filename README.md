@@ -87,7 +87,9 @@ take these times in CI:
 | CPU of every signoff run and the fresh `make` | 4313 s | 4697 s |
 
 The two-core figures are from the CI run of 2026-12-26 that started at 08:40 UTC, pinned to two
-cores (`taskset -c 0,1`) with nothing else running, and the eight-core ones from the CI run of
+cores (`taskset -c 0,1`) with nothing else running. The last run, at 09:24 UTC on a commit that
+differs from the final one only in documents, gave the same figures in 2189 s with 4267 s of CPU.
+The eight-core ones are from the CI run of
 08:15 UTC on a clean clone of the commit before the merged netlist was sorted
 (doc/verification.rst, CI time). The fresh `make` used 72 s of CPU in the two-core run.
 
