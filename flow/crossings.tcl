@@ -24,6 +24,12 @@ set benches [dict keys $plan]
 if {[lindex $argv 0] eq "--benches"} {
     set benches [lindex $argv 1]
     set argv [lrange $argv 2 end]
+    foreach bench $benches {
+        if {![dict exists $plan $bench]} {
+            puts stderr "crossings: $bench is not in flow/crossings.list"
+            exit 1
+        }
+    }
 }
 if {[llength $argv] > 0} {
     set crossings $argv
