@@ -75,7 +75,9 @@ is low, M5 to M9 pass its top to the gate g of M1 during P1 and hold g at vss ot
 brings the bottom plate cb to the input. M6 and M2 sit in a p-well of their own over deep n-well
 with its body on cb, M8 in one on mid, and M4 and M5 share an n-well on ct. The gate of M1 sees up
 to 2.74 V against its body while the channel conducts, and at most 1.64 V against the channel.
-Every other terminal pair stays within 1.95 V at every corner.
+Every other terminal pair stays within 1.95 V at tt and ff_hot. At ss_cold, and at -40 C with a
+1.89 V supply, M7's drain-to-source exceeds 1.95 V as P1 ends when the input is near the bottom
+of its range.
 
 .. image:: img/bootswitch.png
 
@@ -574,10 +576,13 @@ Integration notes
   switch's cell bench together.
 - The boosted nodes of the sampling switches reach 2.74 V. In layout, M4 and M5 of each switch
   need their n-well on ct, M6 and M2 a p-well of their own over deep n-well on cb, and M8 one on
-  mid (xschem/bootswitch.sch). At every corner every other terminal pair stays within 1.95 V
+  mid (xschem/bootswitch.sch). At tt and ff_hot every other terminal pair stays within 1.95 V
   (1.944 V at ff_hot, p1b on M3 and M9), but the switch's own gate-to-bulk difference reaches
-  2.74 V while it conducts, when its oxide sees at most 1.64 V from gate to channel. At ff, -40
-  C, 1.89 V, a crossing outside the corners, p1b peaks at 1.961 V (signoff/pending).
+  2.74 V while it conducts, when its oxide sees at most 1.64 V from gate to channel. At ss_cold,
+  and at -40 C with a 1.89 V supply (ss and ff), M7's drain-to-source exceeds 1.95 V as P1 ends
+  when the input is near the bottom of its range. At ss, -40 C, 1.89 V p1b and the gate of the
+  clock buffer's M8 exceed 1.95 V too, and at ff, -40 C, 1.89 V p1b peaks at 1.961 V. These
+  excesses are not met and stand in signoff/pending.
 - The clocked benches simulate the core's extraction with each device's fingers merged back
   into one device (``make layout``). It gives the figures of Magic's finger-by-finger extraction
   within 0.06 ns and 0.1 dB in two fifths of the time (doc/verification.rst, Extraction with

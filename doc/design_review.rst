@@ -331,6 +331,12 @@ the schematic unless the row says otherwise.
        read flow/crossings.list, and the on-resistance is averaged over 10 to 45 ns of P1.
      - ``make sfdr-sweep`` and ``make crossings`` once (doc/verification.rst), and
        bootswitch_check at three corners.
+   * - D17
+     - Input low: M7's drain-to-source exceeds 1.95 V at ss_cold and -40 C, 1.89 V; p1b and
+       the clock buffer's M8 at ss, -40 C, 1.89 V.
+     - Degrades a reliability margin.
+     - Open (signoff/pending).
+     - None; the switch bench samples 1.1 V.
    * - R18
      - signoff asks of a project's extraction only that it match the schematic and hold half of
        Magic's capacitance. A merged netlist with m, a wrong nf, lost junctions or capacitors on

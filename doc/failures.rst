@@ -167,7 +167,9 @@ Boosted switch over the device rating
     The first bootstrapped switch met the Nyquist row, but its boost capacitor's bottom plate
     dipped 0.42 V below vss at the P1 edge and several devices saw more than 1.95 V between two
     terminals. Fix: M2 and M4 widened and M5 narrowed, M7 gated from g, M6 at 1 um with its body
-    on cb, and M8 four times M9. Every pair but the switch's own gate-to-bulk stays within 1.95 V.
+    on cb, and M8 four times M9. Every pair but the switch's own gate-to-bulk stays within 1.95 V
+    at tt and ff_hot. With the input near the bottom of its range M7 still exceeds it at ss_cold
+    and at -40 C with a 1.89 V supply (signoff/pending).
 
 Model agreement lost with the bootstrapped switches
     The switches took the tt SFDR from 83.8 to over 108 dB, where the model and the transistors

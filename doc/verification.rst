@@ -331,7 +331,9 @@ The clock buffer kept its edges at 0.05 ns or faster at every crossing, and the 
 in 1.0 to 1.3 us. At ff, -40 C, 1.89 V the complement clock p1b peaks at 1.961 V in the switch's
 bench (1.962 V in the clock buffer's), 11 mV over the 1.95 V that every terminal pair is held to,
 through the same kick at the start of P1 that reaches 1.944 V at ff_hot (Clock kick and the
-switch's wells). It is listed in signoff/pending.
+switch's wells). It is listed in signoff/pending. The crossings hold no ss, -40 C, 1.89 V case,
+where p1b and the gate of the clock buffer's M8 exceed 1.95 V too (Clock kick and the switch's
+wells).
 
 ``make crossings`` also ran the power-down benches at the two crossings that bound leakage and
 speed.
@@ -892,9 +894,12 @@ signoff moved it by up to 0.6 ohm, so the change figures are good to about that.
 
 The switch gate g and ct reach vin + 0.9 vdd, 2.74 V at most. The gate-to-bulk difference of M1 and
 M2 exceeds the 1.95 V rating, up to 2.74 V at ff_hot. It does so only while their channels conduct,
-and the oxide then sees the gate-to-channel difference, 1.64 V at most. Every other pair of every
-device stays within 1.95 V at every corner and through the start-up and power-down, at 1.946 V at
-ff_hot (M6, the p1t overshoot against cb). Four devices depend on their wells for this. M4 and M5
+and the oxide then sees the gate-to-channel difference, 1.64 V at most. In this stress case, which
+samples 1.1 V, every other pair of every device stayed within 1.95 V at the three corners and
+through the start-up and power-down, at 1.946 V at ff_hot (M6, the p1t overshoot against cb). It
+does not hold at every corner: with the input at the bottom of its range M7 exceeds 1.95 V at
+ss_cold (Clock kick and the switch's wells). Four devices depend on their wells for the pairs
+that hold. M4 and M5
 have their n-well on ct, and M8 and M6 sit in their own p-wells over deep n-well, with the body on
 mid and on cb. The layout must draw them so.
 
@@ -992,8 +997,17 @@ With averaging, the first P1 after power-down reads as the steady one within 0.0
 one-instant reading differed by up to 1.3 ohm. The worst pair of each device at ff_hot, from the
 same decks with their waveforms written: M1 gate to channel 1.644 V, M2 gate to cb 1.694 V, M3
 and M9 clkb to vss 1.944 V, M4 ct to g 1.932 V, M5 and M7 g to x 1.937 V, M6 clk to cb 1.941 V,
-M8 g to vdd 1.918 V, C1 1.892 V. At ss_cold the worst is M7's x to vdd, 1.891 V, as x dips
-to -0.18 V after P1. The clock buffer bench gave out_high 1.918 V at ff_hot (1.990 before), with
+M8 g to vdd 1.918 V, C1 1.892 V. At ss_cold, with the bench's input at 1.1 V, the worst is M7's
+x to vdd, 1.891 V, as x dips to -0.18 V after P1. With the input at the bottom of its range x
+dips further and M7's drain-to-source exceeds 1.95 V at ss_cold. As p1 falls, M6 opens and x
+floats while g is still boosted, so M7 is still off, and the collapse of g and ct pulls x below
+vss through M5's gate capacitance until M7 turns on. M7 exceeds 1.95 V the same way at -40 C with
+a 1.89 V supply, at ss and at ff, and at ss, -40 C, 1.89 V p1b (M3 and M9) and the gate of the
+clock buffer's M8 exceed 1.95 V too. These were seen in a transient of the whole stage with the
+core extracted and full-scale inputs alternating +0.4 and -0.4 V differential. The switch bench
+gives no figure for them, because its stress case samples 1.1 V only, and neither does ``make
+crossings``, which runs that same case and holds no ss, -40 C, 1.89 V crossing. They stand in
+signoff/pending. The clock buffer bench gave out_high 1.918 V at ff_hot (1.990 before), with
 the edges unchanged (0.038 and 0.035 ns) and the skew at most 0.031 ns. In the stage the
 change moved the step at ss_cold from 20.207 to 20.193 ns and the tt error from 0.00302 to
 0.00188%, and left SFDR within 0.1 dB.

@@ -103,8 +103,13 @@ bench with the core extracted, and the planted layout slip.
 What is not met stands in signoff/pending, which CI prints: the common modes of the linear benches
 at ff_hot (9.1 and 10.0 mV from the clocked stage's, against 5 mV), the model's lag term against
 the whole sampling network (4.7 dB apart at tt, against 1 dB), which lies 40 dB under every other
-term of the model, and the complement clock p1b at 1.961 V at the crossing ff, -40 C, 1.89 V,
-against the 1.95 V that every terminal pair is held to.
+term of the model, and these excesses over the 1.95 V that every terminal pair is held to:
+
+| Terminal pair | Where it exceeds 1.95 V |
+| --- | --- |
+| M7 of the sampling switch, drain to source | ss_cold, and -40 C with a 1.89 V supply (ss and ff), as P1 ends with the input near the bottom of its range |
+| p1b at the gates of the switch's M3 and M9 | ss, -40 C, 1.89 V; and ff, -40 C, 1.89 V, at 1.961 V (make crossings of 2026-12-26, 08:10 UTC) |
+| gate of the clock buffer's M8 against its bulk | ss, -40 C, 1.89 V |
 
 ## Use
 
