@@ -577,11 +577,13 @@ Integration notes
 - The boosted nodes of the sampling switches reach 2.74 V. In layout, M4 and M5 of each switch
   need their n-well on ct, M6 and M2 a p-well of their own over deep n-well on cb, and M8 one on
   mid (xschem/bootswitch.sch). At tt and ff_hot every other terminal pair stays within 1.95 V
-  (1.944 V at ff_hot, p1b on M3 and M9), but the switch's own gate-to-bulk difference reaches
+  (1.944 V at ff_hot, p1b on M3 and M9, switch bench on the schematic, ``signoff sim`` of
+  2026-12-26, 07:18 UTC), but the switch's own gate-to-bulk difference reaches
   2.74 V while it conducts, when its oxide sees at most 1.64 V from gate to channel. At ss_cold,
   and at -40 C with a 1.89 V supply (ss and ff), M7's drain-to-source exceeds 1.95 V as P1 ends
   when the input is near the bottom of its range. At ss, -40 C, 1.89 V p1b and the gate of the
-  clock buffer's M8 exceed 1.95 V too, and at ff, -40 C, 1.89 V p1b peaks at 1.961 V. These
+  clock buffer's M8 exceed 1.95 V too, and at ff, -40 C, 1.89 V p1b peaks at 1.961 V (switch
+  bench on the schematic, ``make crossings`` of 2026-12-26, 08:10 UTC). These
   excesses are not met and stand in signoff/pending.
 - The clocked benches simulate the core's extraction with each device's fingers merged back
   into one device (``make layout``). It gives the figures of Magic's finger-by-finger extraction

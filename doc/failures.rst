@@ -168,8 +168,14 @@ Boosted switch over the device rating
     dipped 0.42 V below vss at the P1 edge and several devices saw more than 1.95 V between two
     terminals. Fix: M2 and M4 widened and M5 narrowed, M7 gated from g, M6 at 1 um with its body
     on cb, and M8 four times M9. Every pair but the switch's own gate-to-bulk stays within 1.95 V
-    at tt and ff_hot. With the input near the bottom of its range M7 still exceeds it at ss_cold
-    and at -40 C with a 1.89 V supply (signoff/pending).
+    at tt and ff_hot.
+
+M7 of the boosted switch over the rating with the input low
+    With the input near the bottom of its range, M7's drain-to-source exceeds 1.95 V as P1 ends at
+    ss_cold and at -40 C with a 1.89 V supply. Cause: as p1 falls, M6 opens and x floats while g
+    is still boosted and M7 still off, so the collapse of g and ct pulls x below vss through M5's
+    gate capacitance until M7 turns on. The switch bench's stress case samples 1.1 V only and
+    missed it. Fix: none yet (signoff/pending).
 
 Model agreement lost with the bootstrapped switches
     The switches took the tt SFDR from 83.8 to over 108 dB, where the model and the transistors

@@ -108,7 +108,7 @@ term of the model, and these excesses over the 1.95 V that every terminal pair i
 | Terminal pair | Where it exceeds 1.95 V |
 | --- | --- |
 | M7 of the sampling switch, drain to source | ss_cold, and -40 C with a 1.89 V supply (ss and ff), as P1 ends with the input near the bottom of its range |
-| p1b at the gates of the switch's M3 and M9 | ss, -40 C, 1.89 V; and ff, -40 C, 1.89 V, at 1.961 V (make crossings of 2026-12-26, 08:10 UTC) |
+| p1b at the gates of the switch's M3 and M9 | ss, -40 C, 1.89 V; and ff, -40 C, 1.89 V, at 1.961 V (switch bench on the schematic, make crossings of 2026-12-26, 08:10 UTC) |
 | gate of the clock buffer's M8 against its bulk | ss, -40 C, 1.89 V |
 
 ## Use
