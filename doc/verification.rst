@@ -21,7 +21,7 @@ at 18.563 ns at ss_cold (against 20) and sfdr_high at 109.86 dB at ff_hot (again
 ``signoff run signoff/core.toml`` ended ``SIGNOFF PASS`` beside it, with its layout fault caught
 by LVS. The datasheet gives the figures.
 
-The last CI run, from a clean clone of f2a15bb at 09:24 UTC, again pinned to two cores with nothing
+A later CI run, from a clean clone of f2a15bb at 09:24 UTC, again pinned to two cores with nothing
 else running, ended ``SIGNOFF PASS`` for both configurations with every figure equal to the
 08:40 run's (spec/values.csv identical). Its commit differs from 13e832d only in documents, the
 pending list, a comment and the merge tests' helper. It took 2189 s of wall time and 4267 s of CPU
@@ -77,6 +77,42 @@ On two cores the CPU sum, 4313 s, stands beside twice the wall time, 4370 s, so 
 The run was made with nothing else running on the machine. Every bench's time-out holds its
 wall time in that run at least twice over: the longest were the model bench at tt (364 s, with 30 minutes allowed), sine at ss_cold (244 s, 30 minutes), sine_nyquist at tt (229 s, 30 minutes), the wake-up fault at tt (285 s, 12 minutes), the step at tt (133 s, 8 minutes), the core's step at ss_cold (130 s, 8 minutes) and the fresh clone's stage bench (152 s for the whole ``make``, 10 minutes). The eight-core run shared the machine
 with ``make crossings`` on one core.
+
+Two CI runs later on 2026-12-26, from clean clones of 7c8e1a5 and 6f01e48, were slower. Their
+netlists, benches and configurations are those of the runs above, and only documents and the
+pending list differ. The cause was not traced. Both ended ``SIGNOFF PASS`` for both
+configurations, with spec/values.csv equal between them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Two cores, 18:35 UTC
+     - Eight cores, 18:01 UTC
+   * - ``signoff run signoff/decabo.toml``, CPU (s)
+     - 6525
+     - 6123
+   * - ``signoff run signoff/core.toml``, CPU (s)
+     - 453
+     - 284
+   * - ``make`` in a fresh clone, CPU (s)
+     - 176
+     - 115
+   * - CPU in all (s), against the budget of 7000
+     - 7154, over
+     - 6522
+   * - the whole of .ci/run, wall (s)
+     - 3620
+     - 1052
+   * - step at ss_cold, stage and core (s), with 8 minutes allowed
+     - 426, 447
+     - 131, 116
+   * - model bench at tt (s), with 30 minutes allowed
+     - 634
+     - 367
+
+In the two-core run the CPU sum is over its budget, and the step's time-out no longer holds its
+wall time twice over. Neither is mended.
 
 The power-down main's CI took 2253 s on eight cores and ended red after 5167 s on two (design
 review D10). Its spec checks alone added up to 9657 s of bench time, read from file times. The

@@ -87,11 +87,22 @@ take these times in CI:
 | CPU of every signoff run and the fresh `make` | 4313 s | 4697 s |
 
 The two-core figures are from the CI run of 2026-12-26 that started at 08:40 UTC, pinned to two
-cores (`taskset -c 0,1`) with nothing else running. The last run, at 09:24 UTC on a commit that
-differs from the final one only in documents, gave the same figures in 2189 s with 4267 s of CPU.
+cores (`taskset -c 0,1`) with nothing else running. A run at 09:24 UTC on a commit that differs
+from it only in documents gave the same figures in 2189 s with 4267 s of CPU.
 The eight-core ones are from the CI run of
 08:15 UTC on a clean clone of the commit before the merged netlist was sorted
 (doc/verification.rst, CI time). The fresh `make` used 72 s of CPU in the two-core run.
+
+Later the same day the same netlists, benches and configurations ran slower, for a reason not
+traced, and the two-core run went over the CPU budget:
+
+| Run of 2026-12-26, clean clone | Wall time | CPU (budget 7000 s) | step at ss_cold (time-out 480 s) |
+| --- | --- | --- | --- |
+| 18:35 UTC, pinned to two cores | 3620 s | 7154 s, over | 426 and 447 s, more than half the time-out |
+| 18:01 UTC, eight cores | 1052 s | 6522 s | 131 and 116 s |
+
+Both ended SIGNOFF PASS for both configurations, with figures equal between them
+(spec/values.csv identical), and are given in doc/verification.rst, CI time.
 
 `make sfdr-sweep` records SFDR against input frequency outside CI
 (doc/verification.rst, SFDR against input frequency).
